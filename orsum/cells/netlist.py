@@ -1,0 +1,58 @@
+"""Placed-device netlists shared by every cell: one Instance per device, one .subckt writer.
+
+A cell's schematic view and its layout are both drawn from the same list of Instances, so the two views
+cannot disagree about which device sits between which nets.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import Union
+
+from orsum.devices.mim import MimCap
+from orsum.devices.mosfet import Mosfet
+from orsum.devices.resistor import PolyResistor
+
+Device = Union[Mosfet, MimCap, PolyResistor]
+
+TERMINALS = {
+    Mosfet: ("d", "g", "s", "b"),
+    MimCap: ("top", "bottom"),
+    PolyResistor: ("a", "b", "body"),
+}
+
+
+@dataclass(frozen=True)
+class Instance:
+    device: Device
+    nets: tuple[str, ...]   # in the device's terminal order (TERMINALS)
+
+    def __post_init__(self) -> None:
+        expected = TERMINALS[type(self.device)]
+        if len(self.nets) != len(expected):
+            raise ValueError(f"{self.device.name}: {len(self.nets)} nets for terminals {expected}")
+
+    @property
+    def name(self) -> str:
+        return self.device.name
+
+    def net(self, terminal: str) -> str:
+        return self.nets[TERMINALS[type(self.device)].index(terminal)]
+
+    def spice(self) -> str:
+        return self.device.spice(*self.nets)
+
+
+def subckt(name: str, ports: tuple[str, ...], instances: list[Instance], header: str = "") -> str:
+    names = [inst.name for inst in instances]
+    duplicates = sorted({n for n in names if names.count(n) > 1})
+    if duplicates:
+        raise ValueError(f"{name}: duplicate instance names {duplicates}")
+    used = {net for inst in instances for net in inst.nets}
+    unused = [p for p in ports if p not in used]
+    if unused:
+        raise ValueError(f"{name}: ports connected to nothing: {unused}")
+    lines = [f"* {line}" for line in header.splitlines()] if header else []
+    lines.append(f".subckt {name} {' '.join(ports)}")
+    lines += [inst.spice() for inst in instances]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
