@@ -113,7 +113,7 @@ def _permuted(recs, reverse):
 @pytest.mark.parametrize("reverse", (False, True))
 def test_worst_of_le_row_is_largest(reverse):
     vals = {"typical": 1.1e-3, "slow extreme": 1.4e-3, "fast extreme": 1.2e-3}
-    recs = R.spine_records({("op", c, v): {"I_supply_A": vals[c]} for c in CORNERS for v in R.CIRCUIT_VIEWS})
+    recs = R.spine_records({("frames", c, v): {"I_frames_A": vals[c]} for c in CORNERS for v in R.CIRCUIT_VIEWS})
     v = spine(_permuted(recs, reverse)).row("I_slice").view("schematic")
     assert (v.worst_corner, v.worst.value) == ("slow extreme", 1.4e-3)
     assert (v.best_corner, v.best.value) == ("typical", 1.1e-3)
@@ -138,7 +138,7 @@ def test_worst_over_two_records_at_one_corner(reverse):
     c = r.view("schematic").corners[0]
     assert c.corner == "typical" and c.worst.value == 19.5 and c.status == "FAIL" and not r.met
     recs = R.spine_records()
-    recs += [R.record("op", "fast extreme", "extracted_rc", {"I_supply_A": 1.6e-3}, commit="case1")]
+    recs += [R.record("frames", "fast extreme", "extracted_rc", {"I_frames_A": 1.6e-3}, commit="case1")]
     r = spine(_permuted(recs, reverse)).row("I_slice")
     assert r.view("extracted_rc").worst.value == 1.6e-3 and not r.met
 
@@ -232,13 +232,13 @@ def test_wrong_kit_model_section_on_layout_record_is_an_error():
 def test_corner_contradicting_models_temperature_or_supply_is_an_error():
     base = R.spine_records()
     with pytest.raises(CheckError, match="needs models 'ss'"):
-        spine(base + [R.record("op", "slow extreme", "schematic", R.PASSING["op"], models="tt")])
+        spine(base + [R.record("frames", "slow extreme", "schematic", R.PASSING["frames"], models="tt")])
     with pytest.raises(CheckError, match="°C"):
-        spine(base + [R.record("op", "slow extreme", "schematic", R.PASSING["op"], temp_c=27.0)])
+        spine(base + [R.record("frames", "slow extreme", "schematic", R.PASSING["frames"], temp_c=27.0)])
     with pytest.raises(CheckError, match="1.8 V"):
-        spine(base + [R.record("op", "typical", "schematic", R.PASSING["op"], vdd=1.62)])
+        spine(base + [R.record("frames", "typical", "schematic", R.PASSING["frames"], vdd=1.62)])
     with pytest.raises(CheckError, match="no corner"):
-        spine(base + [R.record("op", "nominal", "schematic", R.PASSING["op"])])
+        spine(base + [R.record("frames", "nominal", "schematic", R.PASSING["frames"])])
 
 
 def test_corner_may_be_named_by_its_models():
@@ -249,8 +249,8 @@ def test_corner_may_be_named_by_its_models():
 
 
 def test_figure_unit_must_match():
-    rec = R.record("op", "typical", "schematic", R.PASSING["op"])
-    bad = BenchResult(cell="spine", run=rec.run, figures=rec.figures, units={"I_supply_A": "mA"})
+    rec = R.record("frames", "typical", "schematic", R.PASSING["frames"])
+    bad = BenchResult(cell="spine", run=rec.run, figures=rec.figures, units={"I_frames_A": "mA"})
     with pytest.raises(CheckError, match="expects A"):
         spine(R.spine_records() + [bad])
 

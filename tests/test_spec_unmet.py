@@ -65,9 +65,9 @@ def test_failing_row_line_names_worst_and_best_with_runs():
 
 
 def test_missing_corner_is_listed_not_passed():
-    recs = R.spine_records(drop={("op", "fast extreme", "schematic")})
+    recs = R.spine_records(drop={("frames", "fast extreme", "schematic")})
     lines = [x for x in lines_for(recs) if x.startswith("UNMET row I_slice ") and "view schematic" in x]
-    assert len(lines) == 1 and "fast extreme: no op record" in lines[0]
+    assert len(lines) == 1 and "fast extreme: no frames record" in lines[0]
 
 
 def test_c_only_extraction_failure_is_not_listed():

@@ -1,6 +1,9 @@
-"""Every generated cell by name: `make views CELL=<name>` looks its dataclass up here."""
+"""Every generated cell by name: `make views CELL=<name>` looks its dataclass and layout generator up here."""
 from __future__ import annotations
 
+from typing import Callable
+
+from orsum.cells.layout_result import CellLayout
 from orsum.cells.spine import SpineCell
 
 CELLS = {
@@ -13,3 +16,11 @@ def cell_by_name(name: str):
         return CELLS[name]()
     except KeyError:
         raise SystemExit(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}") from None
+
+
+def layout_by_name(name: str) -> Callable[..., CellLayout]:
+    # Imported here so that the schematic view needs no layout code.
+    if name == "spine":
+        from orsum.cells.spine_layout import draw_spine
+        return draw_spine
+    raise SystemExit(f"no layout generator for cell {name!r}")

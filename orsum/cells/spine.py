@@ -27,6 +27,10 @@ from orsum.devices.params import ParameterError
 from orsum.devices.resistor import PolyResistor
 
 PORTS = ("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTN")
+# LEF direction and use of each port.
+PORT_KINDS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "INP": ("INPUT", "ANALOG"),
+              "INN": ("INPUT", "ANALOG"), "CLK": ("INPUT", "CLOCK"), "OUTP": ("OUTPUT", "ANALOG"),
+              "OUTN": ("OUTPUT", "ANALOG")}
 
 # The input common mode the benches drive and the datasheet states (set outside the cell, by the source).
 INPUT_COMMON_MODE_V = 0.9
@@ -51,6 +55,10 @@ class SpineCell:
     @property
     def ports(self) -> tuple[str, ...]:
         return PORTS
+
+    @property
+    def port_kinds(self) -> dict[str, tuple[str, str]]:
+        return PORT_KINDS
 
     def instances(self) -> list[Instance]:
         def named(device, suffix):

@@ -13,7 +13,9 @@ from orsum.devices.params import ParameterError, require_grid, require_min
 
 RES_HIGH_PO = "sky130_fd_pr__res_high_po"
 RES_HIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
-RES_HIGH_PO_MIN_L_UM = 0.50
+# Magic applies its 0.35 um xhrpoly width rule to the body length L - 0.16 as well, so 0.51 um is the
+# shortest resistor that draws clean (measured with the kit's drc(full) deck).
+RES_HIGH_PO_MIN_L_UM = 0.51
 
 
 @dataclass(frozen=True)
@@ -33,5 +35,11 @@ class PolyResistor:
         require_grid(owner, "l_um", self.l_um)
         require_min(owner, "l_um", self.l_um, RES_HIGH_PO_MIN_L_UM, "resistor length")
 
+    @property
+    def model(self) -> str:
+        """The kit's fixed-width model name (e.g. sky130_fd_pr__res_high_po_0p35), which is what Magic
+        extracts a drawn res_high_po as; Netgen does not match it against the generic name with W=."""
+        return f"{RES_HIGH_PO}_{self.w_um:.2f}".replace(".", "p")
+
     def spice(self, a: str, b: str, body: str) -> str:
-        return f"X{self.name} {a} {b} {body} {RES_HIGH_PO} W={self.w_um:g} L={self.l_um:g}"
+        return f"X{self.name} {a} {b} {body} {self.model} L={self.l_um:g}"

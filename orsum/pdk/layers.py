@@ -46,6 +46,10 @@ LAYERS: dict[str, Layer] = {layer.name: layer for layer in (
     Layer("psdm", 94, 20),
     Layer("npc", 95, 20),
     Layer("prBoundary", 235, 4),
+    # Poly resistor markers (res_high_po): the kit's Magic cifinput reads xhrpoly from RPM 86/20 and
+    # POLYRES 66/13 over poly with PSDM and NPC; its cifoutput writes the same layers.
+    Layer("polyres", 66, 13),
+    Layer("rpm", 86, 20),
 )}
 
 # Pin (xx/16) and label (xx/5) purposes of the routing layers. Text on the pin purpose, or text over a
@@ -197,6 +201,30 @@ CAPM_VIA3_S = Rule(0.14, "capm.5", "KLayout capm.5; Magic spacing *mimcap via3 8
 CAPM_VIA2_S = Rule(0.14, "capm.8", "Magic spacing via2 *mimcap 100 beyond via2 grown 40 (capm.8)")
 # Unrelated met3 to capm: Magic asks 1.34 (capm.11), KLayout 0.5; the larger one is kept.
 CAPM_M3_KEEPOUT = Rule(1.34, "capm.11", "Magic spacing *metal3 *mimcap 1340 surround_ok (capm.11)")
+
+# --- p+ poly resistor res_high_po (Magic device xhrpoly, end contacts xpc) -------------------------
+# Read from the kit's Magic technology file: cifinput (xhrpoly = RPM & POLYRES & POLY & PSDM & NPC;
+# xpc = RPM & POLY outside POLYRES, grown back 0.08 under POLYRES), cifoutput (what Magic itself writes
+# for xhrpoly/xpc), the drc(full) section and the extract section; and from KLayout's sky130A_mr deck.
+RES_HEAD_L = Rule(2.16, "licon.1c", "Magic extend xpc/a xhrpoly 2160 (licon.1c + li.5): head length")
+RES_POLYRES_INTO_HEAD = Rule(0.08, "licon.1c", "Magic cifoutput POLYRES: xhrpoly grow 80 and xpc (to the contact's edge)")
+RES_CONT_W = Rule(0.19, "licon.1b", "Magic cifoutput CONT on xpc: slots 80 190 520 80 2000 350 (0.19 wide)")
+RES_CONT_L = Rule(2.0, "licon.1c", "Magic cifoutput CONT on xpc: slot 2.0 long; area xpc/li 0.7 um^2 (licon.1c)")
+RES_CONT_ENC = Rule(0.08, "li.5", "Magic cifoutput CONT on xpc: slot border 80 on every side")
+RES_CONT_S = Rule(0.52, "licon.2b", "Magic cifoutput CONT on xpc: slot separation 520 (licon.2b asks 0.35)")
+RES_NPC_ENC = Rule(0.095, "npc", "Magic cifoutput NPC on xpc,xhrpoly: grow 95")
+RES_PSDM_ENC = Rule(0.11, "psd", "Magic cifoutput PSDM on xhrpoly,xpc: grow 110")
+RES_RPM_ENC = Rule(0.20, "rpm.3", "Magic cifoutput RPM: bloat xhrpoly,xpc, grow 200")
+RES_BODY_MIN = Rule(0.35, "poly.1a", "Magic width xhrpoly 350 (P+ poly.1a): every dimension of the body, its length too")
+RPM_W = Rule(1.27, "rpm.1a", "Magic cifoutput RPM grow-min 1270; KLayout rpm.1a")
+RPM_S = Rule(0.84, "rpm.2", "KLayout rpm.2")
+RES_POLY_S = Rule(0.48, "poly.9", "Magic spacing xhrpoly,uhrpoly,xpc *poly 480 (poly.9)")
+RES_DIFF_S = Rule(0.48, "poly.9", "Magic spacing xhrpoly,uhrpoly,xpc alldiff 480 (poly.9)")
+RES_RES_S = Rule(0.21, "poly.2", "Magic spacing xhrpoly,uhrpoly,xpc xhrpoly,uhrpoly,xpc 210 (poly.2)")
+RPM_NDIFF_S = Rule(0.325, "rpm.6", "Magic rpm_nsd_check: RPM grow 325 and N+ diffusion (rpm.3 + rpm.6 + nsd.5a)")
+RPM_POLY_S = Rule(0.20, "rpm.7", "Magic rpm_poly_check: RPM grow 200 and unrelated poly (rpm.3 + rpm.7)")
+# Magic extracts l = (xhrpoly length) + 0.16 = POLYRES length: "device rsubcircuit ... l=l+0.16".
+RES_L_EXTRACT_ADD = Rule(0.16, "extract", "Magic extract: device rsubcircuit sky130_fd_pr__res_high_po* l=l+0.16")
 
 ALL_RULES: dict[str, Rule] = {key: value for key, value in globals().items() if isinstance(value, Rule)}
 

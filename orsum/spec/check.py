@@ -46,7 +46,7 @@ class FigureMap:
 # Row -> bench figure. The stretch rows' benches/figures (cmp_mc, cmp_noise) are this module's proposal
 # for the comparator benches, which are not built yet.
 ROW_FIGURES: dict[str, FigureMap] = {
-    "I_slice": FigureMap("op", "I_supply_A", "A"),
+    "I_slice": FigureMap("frames", "I_frames_A", "A", beside=("I_op_A",)),
     "A_v": FigureMap("ac", "A_v_dB", "dB"),
     "f_3dB": FigureMap("ac", "f_3dB_Hz", "Hz"),
     "v_n": FigureMap("noise", "v_n_V_per_rtHz", "V/√Hz"),

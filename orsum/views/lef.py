@@ -29,8 +29,13 @@ class LefPin:
             raise ValueError(f"pin {self.name}: no shapes")
 
 
+def _num(v: float) -> str:
+    text = f"{v:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
 def _rect(r: Rect) -> str:
-    return " ".join(f"{v:.3f}" for v in r)
+    return " ".join(_num(v) for v in r)
 
 
 def write_lef(macro: str, boundary: Rect, pins: list[LefPin],
@@ -39,8 +44,10 @@ def write_lef(macro: str, boundary: Rect, pins: list[LefPin],
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"{macro}: empty boundary {boundary}")
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {macro}",
-             f"  CLASS {site_class} ;", f"  ORIGIN {-x0:.3f} {-y0:.3f} ;", f"  FOREIGN {macro} {x0:.3f} {y0:.3f} ;",
-             f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;", "  SYMMETRY X Y ;"]
+             # Shapes keep the cell's own coordinates; ORIGIN moves the boundary's lower-left corner to 0,0
+             # for a placer, and the GDS structure's origin coincides with the macro origin (FOREIGN 0 0).
+             f"  CLASS {site_class} ;", f"  ORIGIN {_num(-x0)} {_num(-y0)} ;", f"  FOREIGN {macro} 0.000 0.000 ;",
+             f"  SIZE {_num(x1 - x0)} BY {_num(y1 - y0)} ;", "  SYMMETRY X Y ;"]
     for pin in pins:
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;", "    PORT"]
         for layer, rect in pin.shapes:

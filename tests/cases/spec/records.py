@@ -12,7 +12,7 @@ CIRCUIT_VIEWS = ("schematic", "extracted_rc", "extracted_c")
 
 # Figures comfortably inside every binding limit.
 PASSING = {
-    "op": {"I_supply_A": 1.2e-3},
+    "frames": {"I_frames_A": 1.2e-3, "I_op_A": 1.2e-3},
     "ac": {"A_v_dB": 24.0, "f_3dB_Hz": 35e6},
     "noise": {"v_n_V_per_rtHz": 10e-9},
     "mc": {"sigma_os_upper95_V": 2.0e-3, "sigma_os_V": 1.7e-3},
@@ -20,7 +20,7 @@ PASSING = {
 LAYOUT = {"area_mm2": 0.015}
 
 # row -> (bench, figure)
-ROWS = {"I_slice": ("op", "I_supply_A"), "A_v": ("ac", "A_v_dB"), "f_3dB": ("ac", "f_3dB_Hz"),
+ROWS = {"I_slice": ("frames", "I_frames_A"), "A_v": ("ac", "A_v_dB"), "f_3dB": ("ac", "f_3dB_Hz"),
         "v_n": ("noise", "v_n_V_per_rtHz"), "σ_os": ("mc", "sigma_os_upper95_V"), "area": ("layout", "area_mm2")}
 
 

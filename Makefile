@@ -1,0 +1,62 @@
+# Orsum PRBS receiver channel: views, benches, sign-off, datasheet and the unmet list.
+# The two commands of the README: `make run` (main job) and `make test` (tests; runs the main job first).
+
+PY       ?= python3
+CELL     ?= spine
+CELLS    ?= spine
+JOBS     ?= 2
+BUILD    := build
+SHARED_SPEC ?= ../shared/spec/channel-specification.md
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: run test setup spec views signoff benches datasheet unmet metgate metrecord pytest clean
+
+run: setup
+	$(MAKE) --no-print-directory views signoff benches datasheet unmet
+
+# Python package and its test dependencies (editable, so the tests see this checkout).
+setup:
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+# docs/specification.md is a byte copy of the specification; a test proves it equal.
+spec:
+	cp $(SHARED_SPEC) docs/specification.md
+
+views:
+	@for c in $(CELLS); do $(PY) -m orsum.views.generate --cell $$c --out $(BUILD)/$$c || exit 1; done
+
+signoff:
+	@for c in $(CELLS); do $(PY) -m orsum.signoff.flow --cell $$c --build $(BUILD)/$$c --threads $(JOBS) || exit 1; done
+
+# Every bench at every corner on the schematic and on both extractions (R+C gates, C-only beside it).
+benches:
+	@for c in $(CELLS); do \
+	  for v in schematic:$$c.spice extracted_rc:$$c.pex_rc.spice extracted_c:$$c.pex_c.spice; do \
+	    $(PY) -m orsum.benches.suite --cell $$c --netlist $(BUILD)/$$c/$${v#*:} --view $${v%%:*} \
+	      --out $(BUILD)/$$c/results --jobs $(JOBS) || exit 1; \
+	  done; done
+
+datasheet:
+	$(PY) -m orsum.spec.datasheet --results $(BUILD) --out docs/datasheets
+
+unmet:
+	@$(PY) -m orsum.spec.unmet --results $(BUILD)
+
+# A row once met and recorded must stay met.
+metgate:
+	$(PY) -m orsum.spec.metrecord check --results $(BUILD)
+
+metrecord:
+	$(PY) -m orsum.spec.metrecord update --results $(BUILD)
+
+pytest:
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+test: run
+	$(MAKE) --no-print-directory pytest metgate
+	@echo "== unmet list =="
+	@$(MAKE) --no-print-directory unmet
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,183 @@
+"""What every bench shares: the setup, the test fixture around the cell, result records, parallel corners.
+
+The fixture (one for all benches, so the benches measure the same circuit):
+- VDD and CLK from ideal sources at the corner's supply (CLK held high: the sampling switches on);
+- a differential input from ONE source `Vd` (node d) through a balun of two ideal VCVS,
+  INP = CM + d/2 and INN = CM - d/2, CM from an ideal source at the bench's input common mode. Ideal
+  elements are bench elements only, never inside the cell. One source means .noise (unit drive of the
+  named source) and .ac see the full differential gain v(OUTP,OUTN)/v(d);
+- the amplifier load of the specification (section 2): the stated capacitance from each output to VSS,
+  plus the comparator input, modelled until the comparator exists as a pair of nfet_01v8 gates
+  (W, L parameters of the setup) on OUTP and OUTN with drain, source and body on VSS. That gate pair is a
+  placeholder and every record says so in its notes.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Sequence
+
+from orsum.pdk.sky130 import NFET
+from orsum.sim.corners import SimCorner, conditions
+from orsum.sim.ngspice import SimError, logical_lines, split_tokens
+from orsum.sim.results import VIEWS, BenchResult, Run
+
+ROLES = ("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTN")
+# Bench net of each port role (lower case: ngspice folds names).
+NETS = {"VDD": "vdd", "VSS": "vss", "INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn"}
+REPO_ROOT = Path(__file__).resolve().parents[2]
+
+LOAD_NOTE = ("load: {c:g} F from each output to VSS (specification section 2) plus the comparator input, "
+             "modelled by a placeholder pair of nfet_01v8 gates W={w:g} L={l:g} um (drain, source, body on "
+             "VSS) until the comparator exists")
+
+
+class BenchError(RuntimeError):
+    """A bench cannot run (bad setup, netlist/port mismatch, missing reference) or its own check failed."""
+
+
+@dataclass(frozen=True)
+class BenchSetup:
+    netlist: Path                    # SPICE file defining the cell (schematic or extracted)
+    cell: str
+    ports: tuple[str, ...]           # port order of the cell's .subckt line
+    out_dir: Path                    # results: <out_dir>/<view>/<bench>-<corner key>.result.json
+    view: str = "schematic"
+    run_dir: Path | None = None      # run folders: <run_dir>/<view>/<bench>-<corner key>/ (default out_dir/runs)
+    input_cm_V: float = 0.9          # input common mode (the datasheet states it)
+    cmp_load_w_um: float = 4.0       # placeholder comparator input device
+    cmp_load_l_um: float = 0.15
+    spec_path: Path | None = None    # None: docs/specification.md
+
+    def __post_init__(self) -> None:
+        object.__setattr__(self, "netlist", Path(self.netlist).resolve())
+        object.__setattr__(self, "out_dir", Path(self.out_dir))
+        object.__setattr__(self, "ports", tuple(self.ports))
+        if self.view not in VIEWS:
+            raise BenchError(f"unknown view {self.view!r} (known: {', '.join(VIEWS)})")
+        if re.search(r"\s", str(self.netlist)):
+            raise BenchError(f"netlist path {self.netlist} contains white space, which .include cannot take")
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", self.cell):
+            raise BenchError(f"cell name {self.cell!r} is not a SPICE subcircuit name")
+        upper = [p.upper() for p in self.ports]
+        if sorted(upper) != sorted(ROLES):
+            raise BenchError(f"ports {list(self.ports)} must be exactly {', '.join(ROLES)} in some order")
+
+    def runs_root(self) -> Path:
+        return Path(self.run_dir) if self.run_dir is not None else self.out_dir / "runs"
+
+    def run_folder(self, bench: str, corner: SimCorner) -> Path:
+        return self.runs_root() / self.view / f"{bench}-{corner.key}"
+
+    def result_path(self, bench: str, corner: SimCorner) -> Path:
+        # The specification check collects files named *result.json.
+        return self.out_dir / self.view / f"{bench}-{corner.key}.result.json"
+
+    def load_note(self) -> str:
+        return LOAD_NOTE.format(c=conditions(self.spec_path).load_F, w=self.cmp_load_w_um, l=self.cmp_load_l_um)
+
+
+def check_netlist(setup: BenchSetup) -> None:
+    """The netlist exists and defines the cell with exactly the given port order."""
+    if not setup.netlist.is_file():
+        raise BenchError(f"netlist {setup.netlist} does not exist")
+    found = []
+    for number, line in logical_lines(setup.netlist.read_text()):
+        toks = split_tokens(line)
+        if toks[0].lower() == ".subckt" and len(toks) > 1 and toks[1].lower() == setup.cell.lower():
+            found.append((number, [t for t in toks[2:] if "=" not in t and t.lower() != "params:"]))
+    if len(found) != 1:
+        raise BenchError(f"{setup.netlist}: {len(found)} definitions of .subckt {setup.cell} (need one)")
+    number, ports = found[0]
+    if [p.upper() for p in ports] != [p.upper() for p in setup.ports]:
+        raise BenchError(f"{setup.netlist}:{number}: .subckt {setup.cell} ports {ports} differ from the "
+                         f"expected order {list(setup.ports)}")
+
+
+def fixture(setup: BenchSetup, corner: SimCorner, bench: str, input_source: str | Sequence[str],
+            monte_carlo: bool = False, save: Sequence[str] = ("v(outp)", "v(outn)"),
+            options: Sequence[str] = ()) -> list[str]:
+    """Deck lines from the title to the .save line; the bench appends its .control block.
+
+    input_source: the element line of `Vd` from node d (its dc/ac/tran specification), optionally followed
+    by further source lines in series below it (the transient bench's noise source).
+    """
+    sources = [input_source] if isinstance(input_source, str) else list(input_source)
+    if not sources or not re.match(r"^Vd d ", sources[0]):
+        raise BenchError(f"input source must start with 'Vd d <node> ...', got {sources!r}")
+    cond = conditions(setup.spec_path)
+    dut = " ".join(NETS[p.upper()] for p in setup.ports)
+    lines = [
+        f"* orsum bench {bench}: {setup.cell} ({setup.view}) at {corner.name}",
+        corner.lib_line(monte_carlo=monte_carlo),
+        f".include {setup.netlist}",
+        f".temp {corner.temp_c:g}",
+        *options,
+        f"VDD vdd 0 dc {corner.vdd:g}",
+        "VSS vss 0 dc 0",
+        f"VCLK clk 0 dc {corner.vdd:g}",
+        f"Vcm cm 0 dc {setup.input_cm_V:g}",
+        *sources,
+        "Einp inp cm d 0 0.5",
+        "Einn inn cm d 0 -0.5",
+        f"XDUT {dut} {setup.cell}",
+        f"CLOADP outp vss {cond.load_F:g}",
+        f"CLOADN outn vss {cond.load_F:g}",
+        f"XCMPP vss outp vss vss {NFET} W={setup.cmp_load_w_um:g} L={setup.cmp_load_l_um:g}",
+        f"XCMPN vss outn vss vss {NFET} W={setup.cmp_load_w_um:g} L={setup.cmp_load_l_um:g}",
+        f".save {' '.join(save)}",
+    ]
+    return lines
+
+
+def source_commit() -> str:
+    """git commit of the sources, '+dirty' when the tree has changes; read-only git calls."""
+    try:
+        head = subprocess.run(["git", "-C", str(REPO_ROOT), "rev-parse", "--verify", "-q", "HEAD"],
+                              capture_output=True, text=True)
+        status = subprocess.run(["git", "--no-optional-locks", "-C", str(REPO_ROOT), "status", "--porcelain"],
+                                capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    commit = head.stdout.strip() if head.returncode == 0 and head.stdout.strip() else "no-commit"
+    dirty = status.returncode != 0 or bool(status.stdout.strip())
+    return commit + ("+dirty" if dirty else "")
+
+
+@dataclass(frozen=True)
+class BenchOutcome:
+    result: BenchResult
+    path: Path
+    elapsed_s: float                                   # ngspice wall time, recorded for reports only
+    checks: tuple = field(default_factory=tuple)       # cross-check outcomes (tran bench)
+
+
+def write_result(setup: BenchSetup, bench: str, corner: SimCorner, models: str, seed: int | None, runs: int,
+                 figures: dict[str, float], units: dict[str, str]) -> tuple[BenchResult, Path]:
+    run = Run(bench=bench, corner=corner.name, models=models, temp_c=corner.temp_c, vdd=corner.vdd,
+              view=setup.view, seed=seed, runs=runs, commit=source_commit())
+    result = BenchResult(cell=setup.cell, run=run, figures=dict(figures), units=dict(units))
+    path = setup.result_path(bench, corner)
+    result.write(path)
+    return result, path
+
+
+def run_corners(task: Callable[[SimCorner], object], corners: Sequence[SimCorner], jobs: int = 2) -> list:
+    """Run task(corner) for every corner, at most `jobs` at once (each task runs its ngspice processes one
+    after another). Every corner runs to its end; if any failed, raise one error naming each failure."""
+    if jobs < 1:
+        raise BenchError(f"jobs must be at least 1, got {jobs}")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task, c) for c in corners]
+        outcomes, errors = [], []
+        for c, f in zip(corners, futures):
+            try:
+                outcomes.append(f.result())
+            except (SimError, BenchError, RuntimeError) as exc:
+                errors.append(f"{c.name}: {exc}")
+    if errors:
+        raise BenchError("corner runs failed: " + " | ".join(errors))
+    return outcomes

@@ -1,0 +1,97 @@
+"""Sign-off of one generated cell: Magic DRC, KLayout DRC, Magic extraction (LVS, C, R+C), Netgen LVS,
+and the layout figures (area from the prBoundary), each a gate.
+
+  python3 -m orsum.signoff.flow --cell spine --build build/spine
+
+Reads build/<cell>/<cell>.gds and build/<cell>/<cell>.spice (the generator's views), writes every report
+under build/<cell>/signoff/, copies the extracted netlists to build/<cell>/<cell>.{lvs,pex_c,pex_rc}.spice
+for the benches, writes the layout record build/<cell>/results/layout/layout-layout.result.json, and a
+summary build/<cell>/signoff/summary.json. Exit status 1 when any gate fails, 2 when an input is missing.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import Sequence
+
+import gdstk
+
+from orsum.pdk.layers import LAYERS
+from orsum.sim.results import BenchResult, Run
+from orsum.signoff.extract import extract
+from orsum.signoff.klayout_drc import run_klayout_drc
+from orsum.signoff.lvs import run_lvs
+from orsum.signoff.magic_drc import run_magic_drc
+from orsum.signoff.verdict import SignoffError, Verdict
+from orsum.benches.common import source_commit
+from orsum.views.atomic import write_atomic
+
+
+def boundary_area_mm2(gds: Path, cell: str) -> float:
+    """Area of the cell's prBoundary (235/4): the specification's area row is the prBoundary's."""
+    layer, datatype = LAYERS["prBoundary"].spec
+    lib = gdstk.read_gds(str(gds))
+    cells = [c for c in lib.top_level() if c.name == cell] or [c for c in lib.cells if c.name == cell]
+    if not cells:
+        raise SignoffError(f"{gds}: no cell {cell}")
+    shapes = [p for p in cells[0].get_polygons(layer=layer, datatype=datatype)]
+    if len(shapes) != 1:
+        raise SignoffError(f"{gds}:{cell}: expected one prBoundary shape on {layer}/{datatype}, found {len(shapes)}")
+    return abs(shapes[0].area()) * 1e-6   # um^2 -> mm^2
+
+
+def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
+    gds, schematic = build / f"{cell}.gds", build / f"{cell}.spice"
+    for path in (gds, schematic):
+        if not path.is_file():
+            raise FileNotFoundError(f"sign-off input missing: {path} (run `make views CELL={cell}` first)")
+    out = build / "signoff"
+    with ThreadPoolExecutor(max_workers=max(1, threads)) as pool:
+        magic = pool.submit(run_magic_drc, gds, cell, out / "magic_drc")
+        klayout = pool.submit(run_klayout_drc, gds, cell, out / "klayout_drc")
+        extraction = extract(gds, cell, out / "extract")
+        verdicts = {"magic_drc": magic.result(), "klayout_drc": klayout.result(), "extract": extraction.verdict}
+    if extraction.verdict.passed:
+        for view, suffix in (("lvs", "lvs"), ("c", "pex_c"), ("rc", "pex_rc")):
+            shutil.copyfile(extraction.netlist(view), build / f"{cell}.{suffix}.spice")
+        verdicts["lvs"] = run_lvs(build / f"{cell}.lvs.spice", schematic, cell, out / "lvs")
+    else:
+        verdicts["lvs"] = Verdict.build("netgen-lvs", cell, {"layout_netlist": "not extracted"},
+                                        ["extraction failed, so LVS could not run"])
+    area = boundary_area_mm2(gds, cell)
+    record = BenchResult(cell=cell, run=Run(bench="layout", corner="layout", models="-", temp_c=27.0, vdd=1.8,
+                                            view="layout", seed=None, runs=1, commit=source_commit()),
+                         figures={"area_mm2": area}, units={"area_mm2": "mm²"})
+    record.write(build / "results" / "layout" / "layout-layout.result.json")
+    summary = {name: {"passed": v.passed, "failed_terms": v.failed_terms(), "report": str(v.report),
+                      "messages": v.messages[:20]} for name, v in verdicts.items()}
+    summary["area_mm2"] = area
+    write_atomic(out / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    return verdicts
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m orsum.signoff.flow", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--build", required=True, type=Path)
+    ap.add_argument("--threads", type=int, default=2)
+    args = ap.parse_args(argv)
+    try:
+        verdicts = run(args.cell, args.build, args.threads)
+    except FileNotFoundError as exc:
+        print(f"signoff: {exc}")
+        return 2
+    for v in verdicts.values():
+        print(v.summary())
+        if not v.passed:
+            for m in v.messages[:10]:
+                print(f"    {m}")
+    return 0 if all(v.passed for v in verdicts.values()) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,127 @@
+"""Running the sign-off tools the same way every time, and checking a GDS input before any tool sees it.
+
+Facts relied on (tool facts, Magic DRC): Magic needs PDK_ROOT exported (its sky130A magicrc falls back to
+a home-folder path otherwise) and a HOME (it segfaults with HOME unset; an empty directory is fine), and
+it must run with stdin closed (after a script error it waits on stdin). Every tool here runs with stdin
+from /dev/null, its whole output kept in a log file next to its report.
+
+No wall-clock limit is applied by default: results must not depend on machine speed (project rules:
+limits by count). A caller may pass `hang_guard_s`; a run that hits it is a failure, never a pass.
+
+The GDS check reads the file with gdstk, independently of the tool: the file must exist, be non-empty,
+parse, hold the named cell, and the cell must hold shapes or instances (an empty cell is reported clean
+by both DRC tools).
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from orsum.pdk.sky130 import KitError, pdk_root
+from orsum.signoff.verdict import OK, SignoffError, Verdict
+
+
+@dataclass(frozen=True)
+class ToolRun:
+    argv: tuple[str, ...]
+    returncode: int | None     # None when the hang guard stopped it
+    output: str                # stdout and stderr, interleaved
+    log: Path
+
+    @property
+    def crashed(self) -> bool:
+        # A signal ends the process with a negative code in Python (a shell shows 128+N, e.g. 139).
+        return self.returncode is not None and (self.returncode < 0 or self.returncode >= 128)
+
+
+def find_tool(name: str) -> str | None:
+    return shutil.which(name)
+
+
+def tool_env(run_dir: Path) -> dict[str, str]:
+    """Environment for a tool run: PDK_ROOT exported, HOME set (an empty folder in run_dir if unset).
+
+    Raises KitError when the kit cannot be found (callers turn that into a failing term).
+    """
+    env = os.environ.copy()
+    env["PDK_ROOT"] = str(pdk_root().parent)
+    if not env.get("HOME"):
+        home = run_dir / "home"
+        home.mkdir(parents=True, exist_ok=True)
+        env["HOME"] = str(home)
+    return env
+
+
+def run_tool(argv: list[str], cwd: Path, env: dict[str, str], log: Path,
+             hang_guard_s: float | None = None) -> ToolRun:
+    cwd.mkdir(parents=True, exist_ok=True)
+    try:
+        proc = subprocess.run(argv, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, timeout=hang_guard_s, check=False)
+        out = proc.stdout.decode("utf-8", errors="replace")
+        code: int | None = proc.returncode
+    except subprocess.TimeoutExpired as exc:
+        out = (exc.stdout or b"").decode("utf-8", errors="replace")
+        out += f"\n[stopped by hang guard {hang_guard_s} s]\n"
+        code = None
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(f"$ {' '.join(argv)}\n[cwd {cwd}]\n{out}\n[exit {code}]\n")
+    return ToolRun(argv=tuple(argv), returncode=code, output=out, log=log)
+
+
+def kit_path(getter) -> tuple[Path | None, str]:
+    """Call a kit path helper (magicrc, netgen_setup, ...); return (path, "ok") or (None, reason)."""
+    try:
+        return getter(), OK
+    except KitError as exc:
+        return None, f"kit: {exc}"
+
+
+def check_cell_name(cell: str) -> None:
+    # Cell names go into Tcl, SPICE and command lines: keep to the characters every tool reads plainly.
+    if not cell or not all(c.isalnum() or c in "_-" for c in cell):
+        raise SignoffError(f"cell name {cell!r}: use letters, digits, '_' and '-' only")
+
+
+def check_gds(gds: Path, cell: str) -> tuple[str, str]:
+    """(input_gds, cell_in_gds) terms: "ok" each, or the reason it fails."""
+    gds = Path(gds)
+    if not gds.is_file():
+        return f"no GDS file {gds}", "not checked: no GDS file"
+    if gds.stat().st_size == 0:
+        return f"GDS file {gds} is empty (0 bytes)", "not checked: empty file"
+    try:
+        lib = gdstk.read_gds(str(gds))
+    except Exception as exc:  # gdstk raises plain RuntimeError on garbled input
+        return f"GDS file {gds} does not parse: {exc}", "not checked: file does not parse"
+    cells = {c.name: c for c in lib.cells}
+    if cell not in cells:
+        return OK, f"cell {cell!r} not in {gds} (cells: {sorted(cells)[:10]})"
+    found = cells[cell]
+    if not (found.polygons or found.paths or found.references):
+        return OK, f"cell {cell!r} in {gds} holds no shapes or instances"
+    return OK, OK
+
+
+def remove_old(*paths: Path) -> None:
+    """Delete the reports a run is about to write, so an old report is never read as a new one.
+
+    Only the named files are removed (never a folder), so a wrong run folder cannot lose other work.
+    """
+    for path in paths:
+        Path(path).unlink(missing_ok=True)
+
+
+def verdict_path(run_dir: Path, verdict_tool: str, cell: str) -> Path:
+    return Path(run_dir) / f"{cell}.{verdict_tool}.verdict.json"
+
+
+def record(verdict: Verdict, run_dir: Path) -> Verdict:
+    """Write the verdict as JSON beside the tool's report (a sign-off record), then return it."""
+    verdict.write(verdict_path(run_dir, verdict.tool, verdict.cell))
+    return verdict

@@ -1,0 +1,522 @@
+"""The spine layout (orsum.cells.spine_layout.draw_spine): the drawing's own checks, then (marked flow) the
+real tools on the flat cell and on copies of it with one planted fault each.
+
+The tool runners are the local ones of test_resistor_layout (Magic DRC and extraction in separate
+processes, KLayout's sky130A_mr deck, Netgen with the kit setup and a port-order check). Magic names the
+load and bias resistors by the kit's fixed-width names, which PolyResistor.spice writes too (see
+test_resistor_layout). A missing tool is a failure, never a skip.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from orsum.cells.layout_result import CellLayout
+from orsum.cells.netlist import Instance
+from orsum.cells.spine import PORTS, SpineCell
+from orsum.cells.spine_layout import EXPECTED_INSTANCES, draw_spine, pair_pattern
+from orsum.devices.mim import MimCap
+from orsum.devices.mosfet import Mosfet
+from orsum.devices.resistor import PolyResistor
+from orsum.devices.resistor_layout import kit_fixed_width_resistors
+from orsum.layout.builder import Builder
+from orsum.layout.checks import generator_rule_errors
+from orsum.layout.geometry import LayoutRuleError, Rect
+from orsum.pdk import layers as R
+from orsum.spec.specification import load_specification
+from test_resistor_layout import (klayout_ran_everything, magic_drc, magic_extract, parse_extracted, parse_lyrdb,
+                                  run_klayout, run_netgen, tool_env, write_library, MAGIC_C, MAGIC_RC)
+
+CELL = SpineCell()
+# The lead's floorplan budget for the spine inside the slice (not a specification limit; the
+# specification's own limit, the whole slice's area, is read from the specification below).
+SPINE_BUDGET_MM2 = 0.008
+
+
+@pytest.fixture(scope="module")
+def spine() -> CellLayout:
+    return draw_spine(CELL)
+
+
+def _mirror(r: Rect, axis2: int) -> tuple[int, int, int, int]:
+    """r mirrored about the vertical line x = axis2 / 2 (nm)."""
+    return (axis2 - r.x1, r.y0, axis2 - r.x0, r.y1)
+
+
+def _named(b: Builder, name: str) -> Rect:
+    found = [s for s in b.shapes if s.name == name]
+    assert len(found) == 1, f"{len(found)} shapes named {name}"
+    return found[0]
+
+
+# ==================================================================================================
+# Drawing checks (no tools)
+# ==================================================================================================
+def test_boundary_and_area(spine):
+    b = spine.builder
+    x0, y0, x1, y1 = spine.boundary
+    assert (x1 - x0) * (y1 - y0) == pytest.approx(spine.area_um2)
+    assert spine.boundary == b.boundary.bbox_um
+    # every shape inside the boundary
+    assert b.boundary.contains(b.bbox().on("prBoundary"))
+    area_mm2 = spine.area_um2 * 1e-6
+    assert load_specification().row("area").limit.passes(area_mm2)
+    assert area_mm2 < SPINE_BUDGET_MM2
+
+
+def test_cell_is_flat_and_has_the_boundary_layer(spine):
+    assert spine.cell.references == []
+    assert any((p.layer, p.datatype) == (235, 4) for p in spine.cell.polygons)
+
+
+def test_pins_on_pin_purpose_with_labels_at_the_edges(spine):
+    assert list(spine.pins) == list(PORTS), "pins are written in the schematic's port order"
+    assert [net for net, _ in spine.builder.pins] == list(PORTS)
+    bx0, by0, bx1, by1 = spine.boundary
+    labels = {(lab.text, lab.layer, lab.texttype): lab.origin for lab in spine.cell.labels}
+    for port, shapes in spine.pins.items():
+        assert len(shapes) == 1
+        metal, (x0, y0, x1, y1) = shapes[0]
+        assert metal in R.ROUTING_LAYERS
+        pin = R.pin_layer(metal)
+        assert any((p.layer, p.datatype) == pin.spec and
+                   tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+                   == tuple(round(v, 4) for v in (x0, y0, x1, y1))
+                   for p in spine.cell.polygons), f"{port}: no {metal}.pin rectangle"
+        lab = R.label_layer(metal)
+        ox, oy = labels[(port, lab.layer, lab.datatype)]
+        assert x0 < ox < x1 and y0 < oy < y1, f"{port}: label not over its pin"
+        assert min(abs(x0 - bx0), abs(x1 - bx1), abs(y0 - by0), abs(y1 - by1)) < 1e-9, f"{port} not at an edge"
+    # supply pins: full-width met1 rails, at least 0.9 um wide
+    for port, edge in (("VDD", by1), ("VSS", by0)):
+        metal, (x0, y0, x1, y1) = spine.pins[port][0]
+        assert metal == "met1" and (x0, x1) == (bx0, bx1) and y1 - y0 >= 0.9 - 1e-9 and edge in (y0, y1)
+
+
+def test_every_coordinate_on_grid(spine):
+    def on(v: float) -> bool:
+        return abs(v * 1000 / 5 - round(v * 1000 / 5)) < 1e-6
+    for poly in spine.cell.polygons:
+        assert all(on(x) and on(y) for x, y in poly.points), poly.bounding_box()
+    for lab in spine.cell.labels:
+        assert on(lab.origin[0]) and on(lab.origin[1]), lab.text
+
+
+def test_generator_rule_checks(spine):
+    # NPC round poly contacts, implants round every diffusion/tap, npc.4: what no DRC deck catches.
+    assert generator_rule_errors(spine.builder) == []
+
+
+def test_obstructions_cover_every_metal_shape(spine):
+    b = spine.builder
+    for metal in ("li1", "met1", "met2", "met3", "met4"):
+        x0, y0, x1, y1 = spine.obstructions[metal]
+        box = Rect(metal, round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
+        assert all(box.contains(s) for s in b.on_layer(metal)), metal
+    assert "met5" not in spine.obstructions
+
+
+def test_routes_of_different_nets_never_touch(spine):
+    # Every routed shape is named by its net (Router): two nets on one layer keep the layer's spacing.
+    shapes = [(s.name.split(".")[0], s) for s in spine.builder.shapes
+              if s.layer in R.METAL_RULES and s.name.split(".")[0] in
+              {"VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTN", "SP", "SN", "TAIL", "BIAS"}]
+    for i, (na, a) in enumerate(shapes):
+        for nb, c in shapes[i + 1:]:
+            if na != nb and a.layer == c.layer:
+                assert a.spacing(c) >= round(R.METAL_RULES[a.layer][1] * 1000), (na, a, nb, c)
+
+
+def test_no_foreign_met3_in_the_capm_keepout(spine):
+    b = spine.builder
+    keep = round(R.CAPM_M3_KEEPOUT * 1000)
+    caps = [_named(b, "CP.capm"), _named(b, "CN.capm")]
+    for s in b.on_layer("met3"):
+        if any(s.overlaps(c.grown(keep)) for c in caps):
+            assert s.name.startswith(("CP.", "CN.", "VSS.")), s
+
+
+def test_mirror_symmetric_halves(spine):
+    b = spine.builder
+    axis2 = b.boundary.x0 + b.boundary.x1                 # twice the centre line's x
+    assert b.boundary.x0 == 0 and b.boundary.y0 == 0, "the boundary's lower-left corner is the origin"
+    for p, n in (("SWP.diff", "SWN.diff"), ("CP.capm", "CN.capm"), ("MTa.diff", "MTb.diff"),
+                 ("SWP.D", "SWN.D"), ("SWP.S", "SWN.S"), ("SWP.G", "SWN.G")):
+        assert _mirror(_named(b, p), axis2) == tuple(getattr(_named(b, n), k) for k in ("x0", "y0", "x1", "y1")), (p, n)
+    rlp, rln = _named(b, "RLP.poly"), _named(b, "RLN.poly")
+    assert (axis2 - rlp.x1, axis2 - rlp.x0) == (rln.x0, rln.x1) and abs(rlp.y0 - rln.y0) == rln.h + 210
+    for p, n in (("INP", "INN"), ("OUTN", "OUTP")):
+        (_, a), (_, c) = spine.pins[p][0], spine.pins[n][0]
+        w = axis2 / 1000
+        assert (w - a[2], a[1], w - a[0], a[3]) == pytest.approx(c), (p, n)
+
+
+def test_input_pair_is_common_centroid(spine):
+    b = spine.builder
+    pattern = pair_pattern(CELL.input_pair.nf)
+    assert pattern == "ABBA" * (CELL.input_pair.nf // 4)
+    gates = {g: _named(b, f"MI.gate{g}") for g in range(2 * len(pattern))}
+    cx = {o: [gates[g].cx for g in gates if pattern[g // 2] == o] for o in "AB"}
+    assert len(cx["A"]) == len(cx["B"]) == CELL.input_pair.nf
+    centroid = {o: sum(v) / len(v) for o, v in cx.items()}
+    centre = (b.boundary.x0 + b.boundary.x1) / 2
+    assert centroid["A"] == pytest.approx(centroid["B"]) == pytest.approx(centre, abs=5)
+
+
+@pytest.mark.parametrize("nf,ok", [(14, False), (15, False), (16, True), (18, False), (4, True), (2, False), (0, False)])
+def test_pair_pattern_limits(nf, ok):
+    if ok:
+        p = pair_pattern(nf)
+        assert len(p) == nf and p.count("A") == p.count("B") and p == p[::-1]
+    else:
+        with pytest.raises(LayoutRuleError):
+            pair_pattern(nf)
+
+
+class _Rewired(SpineCell):
+    """A spine whose MIP drain is moved to OUTP: the floorplan must refuse, not mis-wire."""
+
+    def instances(self) -> list[Instance]:
+        out = []
+        for inst in super().instances():
+            if inst.name == "MIP":
+                inst = Instance(inst.device, ("OUTP",) + inst.nets[1:])
+            out.append(inst)
+        return out
+
+
+def test_changed_netlist_is_refused():
+    with pytest.raises(LayoutRuleError):
+        draw_spine(_Rewired())
+    assert sorted(i.name for i in CELL.instances()) == sorted(EXPECTED_INSTANCES)
+
+
+# Other sizes the same floorplan draws (each checked by both DRC decks and LVS below), and sizes it refuses
+# loudly rather than drawing a short (Router.check_nets, the RB length check).
+VARIANTS = {
+    "spine_cap16": SpineCell(name="spine_cap16", cap=MimCap("C", 16.0, 16.0)),
+    "spine_cap10": SpineCell(name="spine_cap10", cap=MimCap("C", 10.0, 10.0)),
+    "spine_pair_l1": SpineCell(name="spine_pair_l1", input_pair=Mosfet("MI", "nfet", 32.0, 1.0, 8)),
+    "spine_load12": SpineCell(name="spine_load12", load=PolyResistor("RL", 0.69, 12.0)),
+}
+REFUSED = {
+    "short_rb": dict(bias_resistor=PolyResistor("RB", 0.35, 20.0)),      # RB's supply head under the loads
+    "pair_nf12": dict(input_pair=Mosfet("MI", "nfet", 48.0, 0.5, 12)),   # output riser under RLP's supply riser
+    "pair_nf6": dict(input_pair=Mosfet("MI", "nfet", 24.0, 0.5, 6)),     # not whole ABBA blocks
+}
+
+
+@pytest.mark.parametrize("name", sorted(VARIANTS))
+def test_variants_draw_cleanly(name):
+    res = draw_spine(VARIANTS[name])
+    assert generator_rule_errors(res.builder) == []
+    assert list(res.pins) == list(PORTS)
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_undrawable_sizes_are_refused(name):
+    with pytest.raises(LayoutRuleError):
+        draw_spine(SpineCell(**REFUSED[name]))
+
+
+def test_drawn_sizes_follow_the_dataclass(spine):
+    b = spine.builder
+    assert _named(b, "CP.capm").w == round(CELL.cap.w_um * 1000) and _named(b, "CP.capm").h == round(CELL.cap.l_um * 1000)
+    assert _named(b, "RB.polyres").w == round(CELL.bias_resistor.l_um * 1000)
+    assert _named(b, "RB.polyres").h == round(CELL.bias_resistor.w_um * 1000)
+    assert _named(b, "RLN.polyres").w == round(CELL.load.l_um * 1000)
+    assert _named(b, "MI.diff").h == round(CELL.input_pair.finger_w_um * 1000)
+
+
+# ==================================================================================================
+# Flow
+# ==================================================================================================
+SPACING_CELL = "spine_spacing"   # a met1 island 0.10 um above the VSS rail (met1.2 asks 0.14)
+BRIDGE_CELL = "spine_bridge"     # met1 joining the pair's gate buses A (SP) and B (SN)
+NOVIA_CELL = "spine_novia"       # INP's via onto the switch drain removed
+PINORDER_CELL = "spine_pinorder" # the same pins written in reverse order
+
+
+def _copy(spine: CellLayout, name: str, drop=lambda s: False, add: list[Rect] = ()) -> Builder:
+    src = spine.builder
+    b = Builder(name)
+    b.shapes = [s for s in src.shapes if not drop(s)] + list(add)
+    b.pins = list(src.pins)
+    b.labels = list(src.labels)
+    b.boundary = src.boundary
+    return b
+
+
+def _spacing_cell(spine: CellLayout) -> Builder:
+    rail_top = round(spine.pins["VSS"][0][1][3] * 1000)
+    cx = round(spine.width_um * 1000) // 2 - 6000
+    cx -= cx % 5
+    return _copy(spine, SPACING_CELL, add=[Rect("met1", cx, rail_top + 100, cx + 400, rail_top + 400, "planted")])
+
+
+def _bridge_cell(spine: CellLayout) -> Builder:
+    b = spine.builder
+    ga, gb = _named(b, "MI.GA.L"), _named(b, "MI.GB.L")      # left half: A (SP) upper row, B (SN) lower
+    x = round(gb.cx) - round(gb.cx) % 5
+    return _copy(spine, BRIDGE_CELL, add=[Rect("met1", x, gb.y1 - 10, x + 300, ga.y0 + 10, "planted_bridge")])
+
+
+def _novia_cell(spine: CellLayout) -> Builder:
+    return _copy(spine, NOVIA_CELL, drop=lambda s: s.layer == "via" and s.name.startswith("INP."))
+
+
+def _pinorder_cell(spine: CellLayout) -> Builder:
+    b = _copy(spine, PINORDER_CELL)
+    b.pins = list(reversed(b.pins))
+    return b
+
+
+@dataclass
+class SpineFlow:
+    root: Path
+    env: dict[str, str]
+    drc: dict[str, int]
+    why: dict[str, list[str]]
+    extracted: dict[str, Path]
+    rc_rc: int
+    rc_netlist: dict[str, Path]
+    c_netlist: dict[str, Path]
+    categories: list[str]
+    items: dict[str, list[str]]
+
+
+@pytest.fixture(scope="module")
+def flow(tmp_path_factory, spine) -> SpineFlow:
+    root = tmp_path_factory.mktemp("spine_flow")
+    env = tool_env(root / "home")
+    gds = root / "spine.gds"
+    spine.write_gds(gds)
+    faults = [_spacing_cell(spine), _bridge_cell(spine), _novia_cell(spine), _pinorder_cell(spine)]
+    fgds = root / "faults.gds"
+    write_library(faults, fgds)
+    counts, why = magic_drc(gds, [CELL.name], root / "drc", env)
+    fcounts, fwhy = magic_drc(fgds, [SPACING_CELL], root / "drc_faults", env)
+    rc, extracted = magic_extract(gds, [CELL.name], root / "ext", env)
+    assert rc == 0, f"Magic extraction exit {rc}"
+    rc, fext = magic_extract(fgds, [BRIDGE_CELL, NOVIA_CELL, PINORDER_CELL], root / "ext_faults", env)
+    assert rc == 0, f"Magic extraction exit {rc}"
+    rc_rc, rc_net = magic_extract(gds, [CELL.name], root / "rc", env, template=MAGIC_RC, tag="rc", suffix="rc")
+    rc, c_net = magic_extract(gds, [CELL.name], root / "c", env, template=MAGIC_C, tag="c", suffix="c")
+    assert rc == 0, f"Magic C extraction exit {rc}"
+    kgds = root / "spine_klayout.gds"
+    write_library([spine.builder, faults[0]], kgds, wrapper="ORSUM_SPINE")
+    report = root / "spine.lyrdb"
+    proc = run_klayout(kgds, report, env)
+    (root / "klayout.log").write_text(proc.stdout + proc.stderr)
+    assert proc.returncode == 0, f"KLayout exit {proc.returncode}: {proc.stderr[-2000:]}"
+    categories, items = parse_lyrdb(report)
+    return SpineFlow(root, env, {**counts, **fcounts}, {**why, **fwhy}, {**extracted, **fext}, rc_rc, rc_net,
+                     c_net, categories, items)
+
+
+@pytest.mark.flow
+def test_magic_drc_full_clean(flow):
+    assert flow.drc[CELL.name] == 0, flow.why[CELL.name]
+
+
+@pytest.mark.flow
+def test_klayout_drc_clean(flow):
+    klayout_ran_everything(flow.categories)
+    assert flow.items.get(CELL.name, []) == []
+    assert flow.items.get("ORSUM_SPINE", []) == []
+
+
+@pytest.mark.flow
+def test_planted_spacing_cut_is_caught_by_both_decks(flow):
+    assert flow.drc[SPACING_CELL] >= 1
+    assert any("Metal1 spacing" in w for w in flow.why[SPACING_CELL]), flow.why[SPACING_CELL]
+    assert "m1.2" in flow.items.get(SPACING_CELL, []), flow.items
+
+
+@pytest.mark.flow
+def test_extracted_port_order_is_the_schematics(flow):
+    ports, _ = parse_extracted(flow.extracted[CELL.name])
+    assert ports == list(CELL.ports)
+
+
+@pytest.mark.flow
+def test_extracted_port_order_follows_the_order_pins_are_written(flow):
+    ports, _ = parse_extracted(flow.extracted[PINORDER_CELL])
+    assert ports == list(reversed(CELL.ports))
+
+
+@pytest.mark.flow
+def test_extracted_devices(flow):
+    _, devices = parse_extracted(flow.extracted[CELL.name])
+    by_model: dict[str, list[dict]] = {}
+    for d in devices:
+        by_model.setdefault(d["model"], []).append(d)
+    fets = by_model.pop("sky130_fd_pr__nfet_01v8")
+    mosfets = [CELL.switch] * 2 + [CELL.input_pair] * 2 + [CELL.tail, CELL.bias_diode]
+    assert len(fets) == sum(m.nf for m in mosfets)
+    assert sum(float(d["w"]) for d in fets) == pytest.approx(sum(m.w_um for m in mosfets))
+    mims = by_model.pop("sky130_fd_pr__cap_mim_m3_1")
+    assert [(float(d["w"]), float(d["l"])) for d in mims] == [(CELL.cap.w_um, CELL.cap.l_um)] * 2
+    names = {round(w, 2): n for n, w in kit_fixed_width_resistors().items()}
+    loads = by_model.pop(names[CELL.load.w_um])
+    bias = by_model.pop(names[CELL.bias_resistor.w_um])
+    assert [float(d["l"]) for d in loads] == [CELL.load.l_um] * 2
+    assert [float(d["l"]) for d in bias] == [CELL.bias_resistor.l_um]
+    assert by_model == {}
+    assert all(d["nodes"][2] == "VSS" for d in loads + bias), "resistor body = substrate = VSS"
+
+
+def _lvs(flow: SpineFlow, cell: str, tag: str, schem_text: str | None = None) -> object:
+    work = flow.root / "lvs" / tag
+    work.mkdir(parents=True, exist_ok=True)
+    layout = work / "layout.spice"
+    layout.write_text(flow.extracted[cell].read_text())
+    schem = work / "schematic.spice"
+    text = schem_text if schem_text is not None else CELL.spice()
+    schem.write_text(text.replace(f".subckt {CELL.name} ", f".subckt {cell} ").replace(f".ends {CELL.name}", f".ends {cell}"))
+    return run_netgen(layout, schem, cell, work, flow.env)
+
+
+@pytest.mark.flow
+def test_lvs_unique_match_pins_and_properties(flow):
+    result = _lvs(flow, CELL.name, "spine")
+    assert result.ok, result.reasons
+
+
+@pytest.mark.flow
+def test_lvs_fails_on_swapped_schematic_ports(flow):
+    line = f".subckt {CELL.name} {' '.join(PORTS)}"
+    assert line in CELL.spice()
+    text = CELL.spice().replace(line, f".subckt {CELL.name} {' '.join(('VDD', 'VSS', 'INN', 'INP') + PORTS[4:])}")
+    result = _lvs(flow, CELL.name, "swapped", text)
+    assert not result.ok and any("port order" in r for r in result.reasons)
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("cell", [BRIDGE_CELL, NOVIA_CELL])
+def test_lvs_fails_on_planted_fault(flow, cell):
+    result = _lvs(flow, cell, cell)
+    assert not result.ok, "a planted fault passed LVS"
+
+
+@pytest.mark.flow
+def test_rc_extraction_runs(flow):
+    assert flow.rc_rc == 0, f"R+C extraction exit {flow.rc_rc} (139 is the known segfault)"
+    net = flow.rc_netlist[CELL.name]
+    ports, devices = parse_extracted(net)
+    assert ports == list(CELL.ports)
+    lines = net.read_text().splitlines()
+    assert sum(1 for ln in lines if ln[:1] in ("R", "r")) > 0, "no extracted resistance"
+    assert sum(1 for ln in lines if ln[:1] in ("C", "c")) > 0, "no extracted capacitance"
+    assert len(devices) == len(parse_extracted(flow.extracted[CELL.name])[1])
+
+
+@dataclass
+class VariantFlow:
+    root: Path
+    env: dict[str, str]
+    drc: dict[str, int]
+    why: dict[str, list[str]]
+    extracted: dict[str, Path]
+    items: dict[str, list[str]]
+
+
+@pytest.fixture(scope="module")
+def variants_flow(tmp_path_factory) -> VariantFlow:
+    root = tmp_path_factory.mktemp("spine_variants")
+    env = tool_env(root / "home")
+    builders = [draw_spine(cell).builder for cell in VARIANTS.values()]
+    names = list(VARIANTS)
+    gds = root / "variants.gds"
+    write_library(builders, gds)
+    counts, why = magic_drc(gds, names, root / "drc", env)
+    rc, extracted = magic_extract(gds, names, root / "ext", env)
+    assert rc == 0, f"Magic extraction exit {rc}"
+    kgds = root / "variants_klayout.gds"
+    write_library(builders, kgds, wrapper="ORSUM_VARIANTS")
+    report = root / "variants.lyrdb"
+    proc = run_klayout(kgds, report, env)
+    assert proc.returncode == 0, f"KLayout exit {proc.returncode}: {proc.stderr[-2000:]}"
+    categories, items = parse_lyrdb(report)
+    klayout_ran_everything(categories)
+    return VariantFlow(root, env, counts, why, extracted, items)
+
+
+@pytest.mark.flow
+@pytest.mark.parametrize("name", sorted(VARIANTS))
+def test_variant_drc_and_lvs(variants_flow, name):
+    f = variants_flow
+    assert f.drc[name] == 0, f.why[name]
+    assert f.items.get(name, []) == [] and f.items.get("ORSUM_VARIANTS", []) == []
+    work = f.root / "lvs" / name
+    work.mkdir(parents=True, exist_ok=True)
+    layout = work / "layout.spice"
+    layout.write_text(f.extracted[name].read_text())
+    schem = work / "schematic.spice"
+    schem.write_text(VARIANTS[name].spice())
+    result = run_netgen(layout, schem, name, work, f.env)
+    assert result.ok, result.reasons
+
+
+_UNITS = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3}
+
+
+def coupling_fF(path: Path) -> dict[tuple[str, str], float]:
+    """Capacitance between each pair of named nets (summed over the netlist's C lines), fF."""
+    out: dict[tuple[str, str], float] = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][:1] in ("C", "c"):
+            num = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", words[3])
+            assert num, f"unparsed capacitor line {line!r}"
+            value = float(num.group(1)) * _UNITS[num.group(2)[:1].lower()]
+            key = tuple(sorted((words[1], words[2])))
+            out[key] = out.get(key, 0.0) + value
+    assert out, f"no capacitors in {path}"
+    return out
+
+
+SWAP = {"SP": "SN", "SN": "SP", "INP": "INN", "INN": "INP", "OUTP": "OUTN", "OUTN": "OUTP"}
+
+
+def asymmetries(cc: dict[tuple[str, str], float], tol_fF: float) -> tuple[int, list[str]]:
+    """Couplings of the signal nets whose P/N counterpart differs by tol_fF or more (a missing
+    counterpart counts as 0 fF); returns how many pairs were compared and the offending ones."""
+    checked, bad = 0, []
+    for (a, c), v in cc.items():
+        mirror = tuple(sorted((SWAP.get(a, a), SWAP.get(c, c))))
+        if mirror != (a, c) and (SWAP.keys() & {a, c}):
+            checked += 1
+            if abs(v - cc.get(mirror, 0.0)) >= tol_fF:
+                bad.append(f"{a}-{c} {v:.3f} vs {mirror[0]}-{mirror[1]} {cc.get(mirror, 0.0):.3f} fF")
+    return checked, bad
+
+
+@pytest.mark.parametrize("sp_vss,sn_vss,ok", [(26.0, 26.2, True), (26.2, 26.0, True), (26.0, 26.4, False),
+                                              (26.4, 26.0, False)])
+def test_asymmetry_check_on_unequal_inputs(tmp_path, sp_vss, sn_vss, ok):
+    net = tmp_path / "c.spice"
+    net.write_text(f"C0 SP VSS {sp_vss}f\nC1 VSS SN {sn_vss}f\nC2 OUTN SP 2.8f\nC3 OUTP SN 2.7f\nC4 CLK SP 0.8\n")
+    cc = coupling_fF(net)
+    assert cc[("CLK", "SP")] == pytest.approx(0.8e15)           # no suffix: farads
+    checked, bad = asymmetries({k: v for k, v in cc.items() if k != ("CLK", "SP")}, 0.3)
+    assert checked == 4 and (bad == []) == ok
+
+
+def test_asymmetry_check_counts_a_missing_counterpart():
+    checked, bad = asymmetries({("INP", "SP"): 1.36}, 0.3)
+    assert checked == 1 and len(bad) == 1
+
+
+@pytest.mark.flow
+def test_halves_see_the_same_parasitics(flow):
+    # P/N counterparts of every coupling of the signal nets agree within 0.3 fF; the sampled nodes'
+    # capacitance to ground within 1 %. (Measured: within 0.2 fF, SP-VSS 26.14 / SN-VSS 26.20 fF.)
+    cc = coupling_fF(flow.c_netlist[CELL.name])
+    checked, bad = asymmetries(cc, 0.3)
+    assert checked >= 20 and bad == [], bad
+    sp, sn = cc[("SP", "VSS")], cc[("SN", "VSS")]
+    assert abs(sp - sn) < 0.01 * max(sp, sn)
