@@ -10,10 +10,10 @@ SHARED_SPEC ?= ../shared/spec/channel-specification.md
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: run test setup spec views signoff benches datasheet unmet metgate metrecord pytest clean
+.PHONY: run test setup spec views signoff publish benches datasheet unmet metgate metrecord pytest clean
 
 run: setup
-	$(MAKE) --no-print-directory views signoff benches datasheet unmet
+	$(MAKE) --no-print-directory views signoff publish benches datasheet unmet
 
 # Python package and its test dependencies (editable, so the tests see this checkout).
 setup:
@@ -29,13 +29,21 @@ views:
 signoff:
 	@for c in $(CELLS); do $(PY) -m orsum.signoff.flow --cell $$c --build $(BUILD)/$$c --threads $(JOBS) || exit 1; done
 
-# Every bench at every corner on the schematic and on both extractions (R+C gates, C-only beside it).
+# The small views that are committed (schematic and LVS-extracted SPICE, LEF); a test holds them equal to
+# what the generator and the extraction write, so a stale committed view fails CI.
+publish:
+	@for c in $(CELLS); do mkdir -p views/$$c && \
+	  cp $(BUILD)/$$c/$$c.spice $(BUILD)/$$c/$$c.lvs.spice $(BUILD)/$$c/$$c.lef views/$$c/ || exit 1; done
+
+# Every bench at every corner on the schematic and on both extractions (R+C gates, C-only beside it); each
+# (view, corner) is one task, JOBS at once, the costly R+C tasks first.
 benches:
 	@for c in $(CELLS); do \
-	  for v in schematic:$$c.spice extracted_rc:$$c.pex_rc.spice extracted_c:$$c.pex_c.spice; do \
-	    $(PY) -m orsum.benches.suite --cell $$c --netlist $(BUILD)/$$c/$${v#*:} --view $${v%%:*} \
-	      --out $(BUILD)/$$c/results --jobs $(JOBS) || exit 1; \
-	  done; done
+	  $(PY) -m orsum.benches.suite --cell $$c --out $(BUILD)/$$c/results --jobs $(JOBS) \
+	    --view schematic --netlist $(BUILD)/$$c/$$c.spice \
+	    --view extracted_rc --netlist $(BUILD)/$$c/$$c.pex_rc.spice \
+	    --view extracted_c --netlist $(BUILD)/$$c/$$c.pex_c.spice || exit 1; \
+	done
 
 datasheet:
 	$(PY) -m orsum.spec.datasheet --results $(BUILD) --out docs/datasheets

@@ -48,3 +48,24 @@ def test_sample_sigma():
 def test_bad_arguments_raise(call):
     with pytest.raises(StatsError):
         call()
+
+
+def test_mc_summary_takes_the_largest_magnitude_in_either_order():
+    from orsum.benches.mc import summarise
+    offsets = [1e-3, -3e-3, 2e-3]
+    for seq in (offsets, offsets[::-1]):
+        f = summarise(seq, [10.0, 12.0, 14.0], 0.95)
+        assert f["max_abs_os_V"] == 3e-3                      # |-3 mV|, not the largest signed value
+        assert f["mean_os_V"] == pytest.approx(0.0, abs=1e-15)
+        assert f["A_v_mc_mean"] == pytest.approx(12.0)
+        assert f["sigma_os_V"] == pytest.approx(2.6457513e-3)  # sample sigma (n - 1) of 1, -3, 2 mV
+        assert f["sigma_os_upper95_V"] > f["sigma_os_V"]
+
+
+def test_mc_summary_refuses_unpaired_or_single_runs():
+    from orsum.benches.common import BenchError
+    from orsum.benches.mc import summarise
+    with pytest.raises(BenchError):
+        summarise([1e-3], [10.0], 0.95)
+    with pytest.raises(BenchError):
+        summarise([1e-3, 2e-3], [10.0], 0.95)

@@ -1,12 +1,11 @@
 """Device drawings: parameter checks, generator self-checks, and (marked flow) the real sign-off tools.
 
 Flow part: every variant is drawn alone in its own test cell (device, its taps, pins, prBoundary), all
-cells go into one GDS, and then, kept minimal and local to this file:
-- Magic, one run over all cells: drc(full) + drc check + drc catchup, boxes of `drc listall why`
-  counted per cell; then extract all + ext2spice lvs per cell;
-- KLayout, one run of the kit's sky130A_mr deck (feol, beol, offgrid, floating_met on) over a wrapper
-  cell that places every test cell 20 um apart; items are attributed to cells by the lyrdb's <cell>;
-- Netgen per cell against the device's own .spice() line inside a .subckt with the same ports.
+cells go into one GDS, and the shared batch runners of tests/flowtools.py check them: Magic drc(full)
+over all cells in one process, Magic extraction (extract all + ext2spice lvs) of all cells in another,
+KLayout's sky130A_mr deck (feol, beol, offgrid, floating_met on) over a wrapper cell that places every
+test cell 20 um apart (items attributed to cells by the lyrdb's <cell>), and the project's Netgen wrapper
+per cell against the device's own .spice() line inside a .subckt with the same ports.
 A cell with a planted met1 spacing cut must be flagged by both decks, so a run that checks nothing
 cannot pass. A missing tool, file, report or result line is a failure, never a skip.
 
@@ -18,18 +17,9 @@ ngspice's sky130 subcircuits take). A per-finger W (W=2 nf=4 for 4 x 2 um) fails
 """
 from __future__ import annotations
 
-import json
-import os
-import re
-import shutil
-import subprocess
-import xml.etree.ElementTree as ET
-from dataclasses import dataclass
-from pathlib import Path
-
-import gdstk
 import pytest
 
+from flowtools import TOLERANCE_CASES, Batch, assert_tolerance_case, lvs, lvs_report, parse_extracted, run_batch
 from orsum.devices.mim import MimCap
 from orsum.devices.mim_layout import draw_mim
 from orsum.devices.mosfet import Mosfet
@@ -43,7 +33,6 @@ from orsum.layout.geometry import Rect
 from orsum.layout.taps import tap_strip
 from orsum.layout.vias import min_stack_size_nm, via_stack
 from orsum.pdk import layers as R
-from orsum.pdk.sky130 import klayout_drc_deck, magicrc, netgen_setup, pdk_root
 
 MOSFET_SIZES = [(0.42, 0.15, 1), (8, 0.5, 4), (2, 1, 1), (4, 0.15, 2)]
 VARIANTS: dict[str, Mosfet | MimCap] = {}
@@ -207,108 +196,6 @@ def test_fingers_at_minimum_contacted_pitch(name):
 # ==================================================================================================
 # Flow: the real tools.
 # ==================================================================================================
-def _tool(name: str) -> str:
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH: a missing sign-off tool is a failure, not a skip"
-    return path
-
-
-def _env(home: Path) -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(pdk_root().parent)
-    home.mkdir(parents=True, exist_ok=True)
-    env["HOME"] = str(home)
-    return env
-
-
-MAGIC_SCRIPT = r"""
-set cells {%(cells)s}
-if {![file exists "%(gds)s"]} { puts "ORSUM-NOGDS"; exit 3 }
-gds read "%(gds)s"
-foreach c $cells {
-  if {[lsearch [cellname list allcells] $c] < 0} { puts "ORSUM-MISSING $c"; exit 4 }
-}
-drc style drc(full)
-foreach c $cells {
-  load $c
-  select top cell
-  drc check
-  drc catchup
-  set n 0
-  foreach {why boxes} [drc listall why] {
-    puts "ORSUM-WHY $c [llength $boxes] $why"
-    incr n [llength $boxes]
-  }
-  puts "ORSUM-DRC $c $n"
-  extract all
-  ext2spice lvs
-  ext2spice -o "%(extdir)s/${c}_lvs.spice"
-  puts "ORSUM-EXT $c"
-}
-exit 0
-"""
-
-
-@dataclass
-class FlowRun:
-    root: Path
-    magic_drc: dict[str, int]
-    magic_why: dict[str, list[str]]
-    extracted: dict[str, Path]
-    lyrdb: Path
-    klayout_categories: list[str]
-    klayout_items: dict[str, list[str]]     # cell -> categories of its items
-    env: dict[str, str]
-
-
-def run_magic(gds: Path, cells: list[str], workdir: Path, env: dict[str, str]) -> tuple[int, str]:
-    extdir = workdir / "ext"
-    extdir.mkdir(parents=True, exist_ok=True)
-    script = workdir / "flow.tcl"
-    script.write_text(MAGIC_SCRIPT % {"cells": " ".join(cells), "gds": gds, "extdir": extdir})
-    proc = subprocess.run([_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                          cwd=extdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=600)
-    (workdir / "magic.log").write_text(proc.stdout + proc.stderr)
-    return proc.returncode, proc.stdout
-
-
-def parse_magic(out: str, cells: list[str]) -> tuple[dict[str, int], dict[str, list[str]]]:
-    counts: dict[str, int] = {}
-    why: dict[str, list[str]] = {c: [] for c in cells}
-    for line in out.splitlines():
-        m = re.match(r"ORSUM-DRC (\S+) (\d+)$", line.strip())
-        if m:
-            counts[m.group(1)] = int(m.group(2))
-        m = re.match(r"ORSUM-WHY (\S+) (\d+) (.*)$", line.strip())
-        if m:
-            why[m.group(1)].append(f"{m.group(2)} x {m.group(3)}")
-    missing = [c for c in cells if c not in counts]
-    assert not missing, f"Magic reported no DRC count for {missing}"
-    return counts, why
-
-
-def run_klayout(gds: Path, report: Path, env: dict[str, str]) -> subprocess.CompletedProcess:
-    report.unlink(missing_ok=True)
-    return subprocess.run([_tool("klayout"), "-b", "-r", str(klayout_drc_deck()),
-                           "-rd", f"input={gds.resolve()}", "-rd", f"report={report.resolve()}",
-                           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
-                           "-rd", "thr=1"],
-                          env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-
-
-def parse_lyrdb(report: Path) -> tuple[list[str], dict[str, list[str]]]:
-    assert report.is_file(), f"KLayout wrote no report {report}"
-    root = ET.parse(report).getroot()
-    categories = [c.findtext("name", "") for c in root.iter("category")]
-    items: dict[str, list[str]] = {}
-    for item in root.find("items") if root.find("items") is not None else []:
-        cell = (item.findtext("cell") or "").strip()
-        cat = (item.findtext("category") or "").strip().strip("'")
-        items.setdefault(cell, []).append(cat)
-    return categories, items
-
-
 def _bad_cell() -> Builder:
     b, lay = mosfet_test_cell(VARIANTS["nfet_w0p42_l0p15_nf1"], BAD_CELL)
     d = lay.terminals["D"]
@@ -335,7 +222,7 @@ def _primitives_cell() -> Builder:
         a = via_stack(b, Rect("li1", 0, 0, min_stack_size_nm("li1", "met4"),
                               min_stack_size_nm("li1", "met4")), "li1", "met4", "A")
         side = min_stack_size_nm("met1", "met4")
-        c = via_stack(b, Rect("met1", 3000, 0, 3000 + side, side), "met1", "met4", "B")
+        via_stack(b, Rect("met1", 3000, 0, 3000 + side, side), "met1", "met4", "B")
         ya = (a["met2"][0].y0 + a["met2"][0].y1) // 2 + 6000
         ya -= ya % 10
         b.wire("met2", [(200, ya), (3200, ya)], 140, "w2")
@@ -360,122 +247,54 @@ def _bad_capm_cell() -> Builder:
     return b
 
 
-def _write_library(builders: list[Builder], path: Path, wrapper: str | None = None) -> None:
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cells = [b.cell() for b in builders]
-    for cell in cells:
-        lib.add(cell)
-    if wrapper:
-        top = gdstk.Cell(wrapper)
-        x = 0.0
-        for b, cell in zip(builders, cells):
-            bb = b.boundary
-            top.add(gdstk.Reference(cell, (x - bb.x0 / 1000, -bb.y0 / 1000)))
-            x += bb.w / 1000 + 20.0
-        lib.add(top)
-    lib.write_gds(str(path))
-
-
 @pytest.fixture(scope="module")
-def flow(tmp_path_factory) -> FlowRun:
-    root = tmp_path_factory.mktemp("devices_flow")
-    env = _env(root / "home")
+def flow(tmp_path_factory) -> Batch:
     builders = ([_build(n, d) for n, d in _all_devices().items()]
                 + [_bad_cell(), _primitives_cell(), _bad_capm_cell(), _no_nsdm_cell()])
-    cells = [b.name for b in builders]
-    gds = root / "devices.gds"
-    _write_library(builders, gds)
-    rc, out = run_magic(gds, cells, root, env)
-    assert rc == 0, f"Magic exit {rc}; log in {root / 'magic.log'}"
-    counts, why = parse_magic(out, cells)
-    extracted = {c: root / "ext" / f"{c}_lvs.spice" for c in cells if f"ORSUM-EXT {c}" in out}
-    kgds = root / "devices_klayout.gds"
-    _write_library(builders, kgds, wrapper="ORSUM_ALL")
-    report = root / "devices.lyrdb"
-    proc = run_klayout(kgds, report, env)
-    (root / "klayout.log").write_text(proc.stdout + proc.stderr)
-    assert proc.returncode == 0, f"KLayout exit {proc.returncode}: {proc.stderr[-2000:]}"
-    categories, items = parse_lyrdb(report)
-    return FlowRun(root, counts, why, extracted, report, categories, items, env)
+    return run_batch(builders, tmp_path_factory.mktemp("devices_flow"), "ORSUM_ALL")
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(_all_devices()))
 def test_magic_drc_full_clean(flow, name):
-    assert flow.magic_drc[name] == 0, flow.magic_why[name]
+    flow.assert_magic_clean(name)
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(_all_devices()))
 def test_klayout_drc_clean(flow, name):
-    # The run must have listed rule categories (feol/beol on) or a clean report would mean nothing.
-    # Categories from each switched-on group: feol (poly.2, difftap.3, capm.3, licon.2), beol (m1.2),
-    # floating_met (m4.x), offgrid (m1_OFFGRID).
-    assert len(flow.klayout_categories) > 100
-    for rule in ("poly.2", "difftap.3", "capm.3", "licon.2", "m1.2", "m4.x", "m1_OFFGRID"):
-        assert any(c.strip("'") == rule for c in flow.klayout_categories), f"deck ran without {rule}"
-    assert flow.klayout_items.get(name, []) == []
-    assert flow.klayout_items.get("ORSUM_ALL", []) == [], "violations between test cells"
+    # The run must have listed the rule categories of every group switched on (feol, beol, floating_met,
+    # offgrid), or a clean report would mean nothing: flowtools.klayout_ran_everything, run on the report.
+    flow.assert_klayout_clean(name)
 
 
 @pytest.mark.flow
 def test_planted_spacing_cut_is_caught_by_both_decks(flow):
-    assert flow.magic_drc[BAD_CELL] >= 1
-    assert any("Metal1 spacing" in w for w in flow.magic_why[BAD_CELL]), flow.magic_why[BAD_CELL]
-    assert "m1.2" in flow.klayout_items.get(BAD_CELL, []), flow.klayout_items
+    assert flow.drc[BAD_CELL] >= 1
+    assert any("Metal1 spacing" in w for w in flow.why[BAD_CELL]), flow.why[BAD_CELL]
+    assert "m1.2" in flow.items.get(BAD_CELL, []), flow.items
 
 
 @pytest.mark.flow
 def test_primitives_are_clean_in_both_decks(flow):
-    assert flow.magic_drc[PRIMS_CELL] == 0, flow.magic_why[PRIMS_CELL]
-    assert flow.klayout_items.get(PRIMS_CELL, []) == []
+    flow.assert_magic_clean(PRIMS_CELL)
+    flow.assert_klayout_clean(PRIMS_CELL)
 
 
 @pytest.mark.flow
 def test_capm11_keepout_is_needed(flow):
     # 1.30 um from capm: Magic's capm.11 (1.34) flags it although KLayout's (0.5) does not; the drawing's
     # keep-out therefore carries Magic's figure, and the primitives cell at exactly 1.34 is clean.
-    assert any("capm.11" in w for w in flow.magic_why[BAD_CAPM_CELL]), flow.magic_why[BAD_CAPM_CELL]
-    assert "capm.11" not in flow.klayout_items.get(BAD_CAPM_CELL, [])
-
-
-@pytest.mark.flow
-def test_magic_missing_gds_fails(tmp_path):
-    rc, out = run_magic(tmp_path / "absent.gds", ["x"], tmp_path, _env(tmp_path / "home"))
-    assert rc == 3 and "ORSUM-NOGDS" in out
-    with pytest.raises(AssertionError):
-        parse_magic(out, ["x"])
-
-
-@pytest.mark.flow
-def test_klayout_missing_input_writes_no_clean_report(tmp_path):
-    report = tmp_path / "r.lyrdb"
-    run_klayout(tmp_path / "absent.gds", report, _env(tmp_path / "home"))
-    with pytest.raises(AssertionError):
-        parse_lyrdb(report)
+    assert any("capm.11" in w for w in flow.why[BAD_CAPM_CELL]), flow.why[BAD_CAPM_CELL]
+    assert "capm.11" not in flow.items.get(BAD_CAPM_CELL, [])
 
 
 # --- extraction -----------------------------------------------------------------------------------
-def parse_extracted(path: Path) -> tuple[list[str], list[dict[str, str]]]:
-    assert path.is_file(), f"no extracted netlist {path}"
-    ports: list[str] = []
-    devices = []
-    for line in path.read_text().splitlines():
-        if line.lower().startswith(".subckt"):
-            ports = line.split()[2:]
-        elif line.startswith("X"):
-            words = line.split()
-            params = dict(w.split("=", 1) for w in words if "=" in w)
-            nodes = [w for w in words[1:] if "=" not in w]
-            devices.append({"model": nodes[-1], "nodes": " ".join(nodes[:-1]), **{k.lower(): v for k, v in params.items()}})
-    return ports, devices
-
-
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(_all_devices()))
 def test_extraction_gives_the_expected_devices(flow, name):
     dev = _all_devices()[name]
-    ports, devices = parse_extracted(flow.extracted[name])
+    ports, devices = parse_extracted(flow.extracted[name], name)
     if isinstance(dev, Mosfet):
         assert ports == list(MOSFET_PORTS)
         assert len(devices) == dev.nf, devices
@@ -483,15 +302,15 @@ def test_extraction_gives_the_expected_devices(flow, name):
             assert d["model"] == dev.model
             assert float(d["w"]) == pytest.approx(dev.finger_w_um, abs=1e-6)
             assert float(d["l"]) == pytest.approx(dev.l_um, abs=1e-6)
-            assert set(d["nodes"].split()[:3:2]) == {"D", "S"} and d["nodes"].split()[1] == "G"
-            assert d["nodes"].split()[3] == "B"
+            assert set(d["nodes"][:3:2]) == {"D", "S"} and d["nodes"][1] == "G"
+            assert d["nodes"][3] == "B"
         assert sum(float(d["w"]) for d in devices) == pytest.approx(dev.w_um, abs=1e-6)
     else:
         assert ports == list(MIM_PORTS)
         assert len(devices) == 1, devices
         (d,) = devices
         assert d["model"] == dev.spice("a", "b").split()[3]
-        assert d["nodes"] == "TOP BOT"
+        assert d["nodes"] == ["TOP", "BOT"]
         assert float(d["w"]) == pytest.approx(dev.w_um) and float(d["l"]) == pytest.approx(dev.l_um)
 
 
@@ -499,71 +318,21 @@ def test_extraction_gives_the_expected_devices(flow, name):
 def test_missing_nsdm_turns_the_nfet_into_a_pfet(flow):
     # Tool facts: diff without nsdm is read as p-diffusion, and no deck flags it; the generator's own
     # check does, and the extraction check above would fail on the model name.
-    _, devices = parse_extracted(flow.extracted[NO_NSDM_CELL])
+    _, devices = parse_extracted(flow.extracted[NO_NSDM_CELL], NO_NSDM_CELL)
     assert [d["model"] for d in devices] == [VARIANTS["nfet_w2_l1_nf1"].model.replace("nfet", "pfet")]
     assert any("nsdm or psdm" in e for e in generator_rule_errors(_no_nsdm_cell()))
 
 
-@pytest.mark.flow
-def test_extraction_missing_netlist_fails(tmp_path):
-    with pytest.raises(AssertionError, match="no extracted netlist"):
-        parse_extracted(tmp_path / "absent.spice")
-
-
 # --- LVS ------------------------------------------------------------------------------------------
-@dataclass
-class LvsResult:
-    ok: bool
-    reasons: list[str]
-
-
-def run_netgen(layout: Path, schem: Path, cell: str, workdir: Path, env: dict[str, str]) -> LvsResult:
-    report, js = workdir / f"{cell}_lvs.out", workdir / f"{cell}_lvs.json"
-    report.unlink(missing_ok=True)
-    js.unlink(missing_ok=True)
-    proc = subprocess.run([_tool("netgen"), "-batch", "lvs", f"{layout} {cell}", f"{schem} {cell}",
-                           str(netgen_setup()), str(report), "-json"],
-                          cwd=workdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=300)
-    reasons = []
-    if not report.is_file() or not js.is_file():
-        return LvsResult(False, [f"netgen wrote no report (exit {proc.returncode})"])
-    text = report.read_text()
-    finals = re.findall(r"Final result: (.*)", text)
-    if not finals or finals[-1].strip() != "Circuits match uniquely.":
-        reasons.append(f"final result {finals[-1:]}")
-    for bad in ("Property errors were found.", "**Mismatch**", "(no matching pin)"):
-        if bad in text:
-            reasons.append(bad)
-    data = json.loads(js.read_text())
-    for entry in data:
-        for key in ("badnets", "badelements", "properties"):
-            if entry.get(key):
-                reasons.append(f"json {key}: {entry[key]}")
-        pins = entry.get("pins")
-        if pins and len(pins) == 2 and sorted(map(str, pins[0])) != sorted(map(str, pins[1])):
-            reasons.append(f"pin lists differ: {pins}")
-    # Netgen matches top-level pins by name: compare the .subckt port order as well (tool facts).
-    lay_ports, _ = parse_extracted(layout)
-    sch_ports = next((ln.split()[2:] for ln in schem.read_text().splitlines() if ln.lower().startswith(".subckt")), [])
-    if lay_ports != sch_ports:
-        reasons.append(f"port order {lay_ports} != {sch_ports}")
-    return LvsResult(not reasons, reasons)
-
-
-def _lvs(flow: FlowRun, name: str, schem_text: str, tag: str) -> LvsResult:
-    work = flow.root / "lvs" / f"{name}_{tag}"
-    work.mkdir(parents=True, exist_ok=True)
-    schem = work / f"{name}.spice"
-    schem.write_text(schem_text)
-    return run_netgen(flow.extracted[name], schem, name, work, flow.env)
+def _lvs(flow: Batch, name: str, schem_text: str, tag: str):
+    return lvs(flow.extracted[name], schem_text, name, flow.root / "lvs" / f"{name}_{tag}")
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(_all_devices()))
 def test_lvs_matches_own_spice(flow, name):
     result = _lvs(flow, name, schematic(_all_devices()[name], name), "own")
-    assert result.ok, result.reasons
+    assert result.passed, lvs_report(result)
 
 
 @pytest.mark.flow
@@ -572,35 +341,26 @@ def test_netgen_fingers_merge_to_total_width(flow):
     dev = VARIANTS[name]
     total = f".subckt {name} D G S B\nX1 D G S B {dev.model} W=8 L=0.5 nf=4\n.ends\n"
     per_finger = f".subckt {name} D G S B\nX1 D G S B {dev.model} W=2 L=0.5 nf=4\n.ends\n"
-    assert _lvs(flow, name, total, "total").ok
+    good = _lvs(flow, name, total, "total")
+    assert good.passed, lvs_report(good)
     bad = _lvs(flow, name, per_finger, "perfinger")
-    assert not bad.ok and any("Property" in r or "properties" in r for r in bad.reasons), bad.reasons
+    assert not bad.passed and "properties" in bad.failed_terms(), lvs_report(bad)
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("factor,ok", [(1.02, False), (0.98, False), (1.005, True), (0.995, True)])
+@pytest.mark.parametrize("factor,ok", TOLERANCE_CASES)
 def test_lvs_width_tolerance_both_sides(flow, factor, ok):
-    # The kit's setup allows 1 % on W: 2 % off fails, 0.5 % off passes, on either side.
     name = "pfet_w4_l0p15_nf2"
     dev = VARIANTS[name]
     other = Mosfet(dev.name, dev.polarity, round(dev.w_um * factor, 3), dev.l_um, dev.nf)
-    result = _lvs(flow, name, schematic(other, name), f"w{factor}")
-    assert result.ok == ok, result.reasons
+    assert_tolerance_case(_lvs(flow, name, schematic(other, name), f"w{factor}"), ok)
 
 
 @pytest.mark.flow
 def test_lvs_catches_mim_size_and_swapped_ports(flow):
     name = "mim_7x14"
     result = _lvs(flow, name, schematic(MimCap(name, 7, 14.5), name), "size")
-    assert not result.ok
+    assert not result.passed and "properties" in result.failed_terms(), lvs_report(result)
     swapped = f".subckt {name} BOT TOP\n{VARIANTS[name].spice('TOP', 'BOT')}\n.ends\n"
     result = _lvs(flow, name, swapped, "swap")
-    assert not result.ok and any("port order" in r for r in result.reasons)
-
-
-@pytest.mark.flow
-def test_lvs_missing_layout_netlist_fails(flow, tmp_path):
-    schem = tmp_path / "s.spice"
-    schem.write_text(schematic(VARIANTS["mim_10x10"], "mim_10x10"))
-    result = run_netgen(tmp_path / "absent.spice", schem, "mim_10x10", tmp_path, flow.env)
-    assert not result.ok
+    assert not result.passed and "port_order" in result.failed_terms(), lvs_report(result)

@@ -71,7 +71,7 @@ class Copy:
         summary = self.build / "signoff" / "summary.json"
         assert proc.returncode in (0, 1) and summary.is_file(), f"sign-off did not run:\n{proc.stdout}\n{proc.stderr}"
         data = json.loads(summary.read_text())
-        assert (proc.returncode == 0) == all(data[k]["passed"] for k in ("magic_drc", "klayout_drc", "extract", "lvs"))
+        assert (proc.returncode == 0) == all(data[k]["passed"] for k in ("magic_drc", "klayout_drc", "extract", "lvs", "layout"))
         return data
 
     def benches(self, netlist: Path, benches: str | None = None) -> subprocess.CompletedProcess:

@@ -1,12 +1,11 @@
 """The res_high_po drawing: geometry without tools, then (marked flow) the real tools on test cells.
 
-Flow part, kept local to this file (the project's sign-off wrappers are written elsewhere; test_spine_layout
-imports these runners too):
-- Magic drc(full) over all cells in one process, boxes of `drc listall why` counted per cell;
-- Magic extraction in a separate process: after `drc style drc(full)` in the same session Magic 8.3.629
-  extracts no res_high_po at all (pinned below by test_extraction_after_drc_full_drops_the_resistor);
-- KLayout's sky130A_mr deck (feol, beol, offgrid, floating_met) over a wrapper cell placing every test cell;
-- Netgen per cell against PolyResistor.spice inside a .subckt with the test cell's ports.
+Flow part, with the shared batch runners of tests/flowtools.py: Magic drc(full) over all cells in one
+process, Magic extraction of all cells in a separate process (after `drc style drc(full)` in the same
+session Magic 8.3.629 extracts no res_high_po at all: pinned below by
+test_extraction_after_drc_full_drops_the_resistor), KLayout's sky130A_mr deck over a wrapper cell placing
+every test cell, and the project's Netgen wrapper per cell against PolyResistor.spice inside a .subckt
+with the test cell's ports.
 
 Tool facts measured here (Magic 8.3.629, Netgen 1.5.321):
 - a res_high_po of a characterised width extracts as the kit's fixed-width name with l only, e.g.
@@ -18,27 +17,19 @@ A missing tool, file, report or result line is a failure, never a skip.
 """
 from __future__ import annotations
 
-import json
-import os
-import re
-import shutil
-import subprocess
-import xml.etree.ElementTree as ET
-from dataclasses import dataclass
-from pathlib import Path
-
-import gdstk
 import pytest
 
+from flowtools import (TOLERANCE_CASES, Batch, assert_tolerance_case, items_by_cell, klayout_items, lvs,
+                       lvs_report, magic_drc, magic_extract, parse_extracted, run_batch, run_magic, write_library)
 from orsum.devices.params import ParameterError
-from orsum.devices.resistor import RES_HIGH_PO, RES_HIGH_PO_WIDTHS_UM, PolyResistor
+from orsum.devices.resistor import RES_HIGH_PO_WIDTHS_UM, PolyResistor
 from orsum.devices.resistor_layout import (HEAD_NM, RES_PORTS, draw_res_high_po,
                                            implant_cover, kit_fixed_width_resistors, res_schematic, res_test_cell)
 from orsum.layout.builder import Builder
 from orsum.layout.checks import generator_rule_errors
 from orsum.layout.geometry import LayoutRuleError, Rect
 from orsum.pdk import layers as R
-from orsum.pdk.sky130 import klayout_drc_deck, magicrc, netgen_setup, pdk_root
+from orsum.signoff.verdict import SignoffError
 
 # (device, drawn vertically)
 CASES: dict[str, tuple[PolyResistor, bool]] = {
@@ -158,239 +149,6 @@ def test_kit_fixed_width_names_cover_the_dataclass_widths():
 
 
 # ==================================================================================================
-# Local tool runners (shared with test_spine_layout)
-# ==================================================================================================
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH: a missing sign-off tool is a failure, not a skip"
-    return path
-
-
-def tool_env(home: Path) -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(pdk_root().parent)
-    home.mkdir(parents=True, exist_ok=True)
-    env["HOME"] = str(home)
-    return env
-
-
-_MAGIC_HEAD = r"""
-set cells {%(cells)s}
-if {![file exists "%(gds)s"]} { puts "ORSUM-NOGDS"; exit 3 }
-gds read "%(gds)s"
-foreach c $cells {
-  if {[lsearch [cellname list allcells] $c] < 0} { puts "ORSUM-MISSING $c"; exit 4 }
-}
-"""
-_DRC_LOOP = r"""
-drc style drc(full)
-foreach c $cells {
-  load $c
-  select top cell
-  drc check
-  drc catchup
-  set n 0
-  foreach {why boxes} [drc listall why] {
-    puts "ORSUM-WHY $c [llength $boxes] $why"
-    incr n [llength $boxes]
-  }
-  puts "ORSUM-DRC $c $n"
-}
-"""
-_EXT_LOOP = r"""
-foreach c $cells {
-  load $c
-  select top cell
-  extract all
-  ext2spice lvs
-  ext2spice -o "%(outdir)s/${c}_lvs.spice"
-  puts "ORSUM-EXT $c"
-}
-"""
-MAGIC_DRC = _MAGIC_HEAD + _DRC_LOOP + "exit 0\n"
-# Extraction in its own Magic process: see the module docstring.
-MAGIC_EXT = _MAGIC_HEAD + _EXT_LOOP + "exit 0\n"
-# Only to pin why: DRC in drc(full) style, then extraction, in one session.
-MAGIC_DRC_THEN_EXT = _MAGIC_HEAD + _DRC_LOOP + _EXT_LOOP + "exit 0\n"
-# C only: every coupling and ground capacitance (cthresh 0), no resistance.
-MAGIC_C = _MAGIC_HEAD + r"""
-foreach c $cells {
-  load $c
-  select top cell
-  extract all
-  ext2spice lvs
-  ext2spice cthresh 0
-  ext2spice -o "%(outdir)s/${c}_c.spice"
-  puts "ORSUM-EXT $c"
-}
-exit 0
-"""
-# R+C: `extract do resistance` + extresist, as the parasitic view is made (tool facts, Extraction).
-MAGIC_RC = _MAGIC_HEAD + r"""
-foreach c $cells {
-  load $c
-  select top cell
-  extract do resistance
-  extract all
-  extresist all
-  ext2spice lvs
-  ext2spice cthresh 0
-  ext2spice extresist on
-  ext2spice -o "%(outdir)s/${c}_rc.spice"
-  puts "ORSUM-RC $c"
-}
-exit 0
-"""
-
-
-def run_magic(template: str, gds: Path, cells: list[str], workdir: Path, env: dict[str, str],
-              tag: str) -> tuple[int, str]:
-    outdir = workdir / tag
-    outdir.mkdir(parents=True, exist_ok=True)
-    script = workdir / f"{tag}.tcl"
-    script.write_text(template % {"cells": " ".join(cells), "gds": gds, "outdir": outdir})
-    proc = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                          cwd=outdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=900)
-    (workdir / f"{tag}.log").write_text(proc.stdout + proc.stderr)
-    return proc.returncode, proc.stdout
-
-
-def magic_drc(gds: Path, cells: list[str], workdir: Path, env: dict[str, str]) -> tuple[dict[str, int], dict[str, list[str]]]:
-    rc, out = run_magic(MAGIC_DRC, gds, cells, workdir, env, "drc")
-    assert rc == 0, f"Magic DRC exit {rc}; log {workdir / 'drc.log'}"
-    counts: dict[str, int] = {}
-    why: dict[str, list[str]] = {c: [] for c in cells}
-    for line in out.splitlines():
-        m = re.match(r"ORSUM-DRC (\S+) (\d+)$", line.strip())
-        if m:
-            counts[m.group(1)] = int(m.group(2))
-        m = re.match(r"ORSUM-WHY (\S+) (\d+) (.*)$", line.strip())
-        if m:
-            why[m.group(1)].append(f"{m.group(2)} x {m.group(3)}")
-    missing = [c for c in cells if c not in counts]
-    assert not missing, f"Magic reported no DRC count for {missing}"
-    return counts, why
-
-
-def magic_extract(gds: Path, cells: list[str], workdir: Path, env: dict[str, str],
-                  template: str = MAGIC_EXT, tag: str = "ext", suffix: str = "lvs") -> tuple[int, dict[str, Path]]:
-    rc, out = run_magic(template, gds, cells, workdir, env, tag)
-    done = {c: workdir / tag / f"{c}_{suffix}.spice" for c in cells
-            if re.search(rf"^ORSUM-(EXT|RC) {re.escape(c)}$", out, re.M)}
-    return rc, {c: p for c, p in done.items() if p.is_file()}
-
-
-def run_klayout(gds: Path, report: Path, env: dict[str, str]) -> subprocess.CompletedProcess:
-    report.unlink(missing_ok=True)
-    return subprocess.run([tool("klayout"), "-b", "-r", str(klayout_drc_deck()),
-                           "-rd", f"input={gds.resolve()}", "-rd", f"report={report.resolve()}",
-                           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
-                           "-rd", "thr=1"],
-                          env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=900)
-
-
-def parse_lyrdb(report: Path) -> tuple[list[str], dict[str, list[str]]]:
-    assert report.is_file(), f"KLayout wrote no report {report}"
-    root = ET.parse(report).getroot()
-    categories = [c.findtext("name", "").strip("'") for c in root.iter("category")]
-    items: dict[str, list[str]] = {}
-    node = root.find("items")
-    assert node is not None, f"report {report} has no items section"
-    for item in node:
-        cell = (item.findtext("cell") or "").strip()
-        cat = (item.findtext("category") or "").strip().strip("'")
-        items.setdefault(cell, []).append(cat)
-    return categories, items
-
-
-# One rule from every group the run must have switched on (feol, beol, floating_met, offgrid).
-KLAYOUT_PROBE_RULES = ("poly.2", "difftap.3", "licon.2", "rpm.1a", "m1.2", "m3.2", "capm.3", "m4.x", "m1_OFFGRID")
-
-
-def klayout_ran_everything(categories: list[str]) -> None:
-    assert len(categories) > 100, f"only {len(categories)} rule categories: feol/beol off?"
-    for rule in KLAYOUT_PROBE_RULES:
-        assert rule in categories, f"KLayout deck ran without {rule}"
-
-
-def parse_extracted(path: Path) -> tuple[list[str], list[dict[str, str]]]:
-    assert path.is_file(), f"no extracted netlist {path}"
-    ports: list[str] = []
-    devices = []
-    for line in path.read_text().splitlines():
-        if line.lower().startswith(".subckt") and not ports:
-            ports = line.split()[2:]
-        elif line[:1] in ("x", "X"):
-            words = line.split()
-            params = dict(w.split("=", 1) for w in words if "=" in w)
-            nodes = [w for w in words[1:] if "=" not in w]
-            devices.append({"model": nodes[-1], "nodes": nodes[:-1], **{k.lower(): v for k, v in params.items()}})
-    return ports, devices
-
-
-@dataclass
-class LvsResult:
-    ok: bool
-    reasons: list[str]
-
-
-def run_netgen(layout: Path, schem: Path, cell: str, workdir: Path, env: dict[str, str]) -> LvsResult:
-    """Netgen with the kit setup. Pass only if the final result matches uniquely, no property errors,
-    no mismatch marks or unmatched pins, the JSON has no bad nets/elements/properties and equal pins, and
-    the two .subckt lines list the same ports in the same order (Netgen matches pins by name only)."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    report, js = workdir / f"{cell}_lvs.out", workdir / f"{cell}_lvs.json"
-    report.unlink(missing_ok=True)
-    js.unlink(missing_ok=True)
-    proc = subprocess.run([tool("netgen"), "-batch", "lvs", f"{layout} {cell}", f"{schem} {cell}",
-                           str(netgen_setup()), str(report), "-json"],
-                          cwd=workdir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=600)
-    if not report.is_file() or not js.is_file():
-        return LvsResult(False, [f"netgen wrote no report (exit {proc.returncode})"])
-    text = report.read_text()
-    reasons = []
-    finals = re.findall(r"Final result: (.*)", text)
-    if not finals or finals[-1].strip() != "Circuits match uniquely.":
-        reasons.append(f"final result {finals[-1:]}")
-    for bad in ("Property errors were found.", "**Mismatch**", "(no matching pin)", "(no matching element)"):
-        if bad in text:
-            reasons.append(bad)
-    data = json.loads(js.read_text())
-    for entry in data:
-        for key in ("badnets", "badelements", "properties"):
-            if entry.get(key):
-                reasons.append(f"json {key}: {str(entry[key])[:300]}")
-        pins = entry.get("pins")
-        if pins and len(pins) == 2 and sorted(map(str, pins[0])) != sorted(map(str, pins[1])):
-            reasons.append(f"pin lists differ: {pins}")
-    lay_ports, _ = parse_extracted(layout)
-    sch_ports = next((ln.split()[2:] for ln in schem.read_text().splitlines() if ln.lower().startswith(".subckt")), [])
-    if [p.upper() for p in lay_ports] != [p.upper() for p in sch_ports]:
-        reasons.append(f"port order {lay_ports} != {sch_ports}")
-    return LvsResult(not reasons, reasons)
-
-
-def write_library(builders: list[Builder], path: Path, wrapper: str | None = None) -> None:
-    """All cells into one GDS; with `wrapper`, also a top cell placing every cell 20 um apart (for one
-    KLayout run whose items are attributed per cell)."""
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cells = [b.cell() for b in builders]
-    for cell in cells:
-        lib.add(cell)
-    if wrapper:
-        top = gdstk.Cell(wrapper)
-        x = 0.0
-        for b, cell in zip(builders, cells):
-            bb = b.boundary
-            top.add(gdstk.Reference(cell, (x - bb.x0 / 1000, -bb.y0 / 1000)))
-            x += bb.w / 1000 + 20.0
-        lib.add(top)
-    lib.write_gds(str(path))
-
-
-# ==================================================================================================
 # Flow
 # ==================================================================================================
 def _bad_poly_cell() -> Builder:
@@ -409,51 +167,23 @@ def _no_tap_cell() -> Builder:
     return b
 
 
-@dataclass
-class ResFlow:
-    root: Path
-    env: dict[str, str]
-    drc: dict[str, int]
-    why: dict[str, list[str]]
-    extracted: dict[str, Path]
-    categories: list[str]
-    items: dict[str, list[str]]
-
-
 @pytest.fixture(scope="module")
-def flow(tmp_path_factory) -> ResFlow:
-    root = tmp_path_factory.mktemp("resistor_flow")
-    env = tool_env(root / "home")
+def flow(tmp_path_factory) -> Batch:
     builders = [res_test_cell(res, name, vertical)[0] for name, (res, vertical) in CASES.items()]
     builders += [_bad_poly_cell(), _no_tap_cell()]
-    cells = [b.name for b in builders]
-    gds = root / "res.gds"
-    write_library(builders, gds)
-    counts, why = magic_drc(gds, cells, root, env)
-    rc, extracted = magic_extract(gds, cells, root, env)
-    assert rc == 0, f"Magic extraction exit {rc}"
-    kgds = root / "res_klayout.gds"
-    write_library(builders, kgds, wrapper="ORSUM_RES")
-    report = root / "res.lyrdb"
-    proc = run_klayout(kgds, report, env)
-    (root / "klayout.log").write_text(proc.stdout + proc.stderr)
-    assert proc.returncode == 0, f"KLayout exit {proc.returncode}: {proc.stderr[-2000:]}"
-    categories, items = parse_lyrdb(report)
-    return ResFlow(root, env, counts, why, extracted, categories, items)
+    return run_batch(builders, tmp_path_factory.mktemp("resistor_flow"), "ORSUM_RES")
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_magic_drc_full_clean(flow, name):
-    assert flow.drc[name] == 0, flow.why[name]
+    flow.assert_magic_clean(name)
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_klayout_drc_clean(flow, name):
-    klayout_ran_everything(flow.categories)
-    assert flow.items.get(name, []) == []
-    assert flow.items.get("ORSUM_RES", []) == [], "violations between test cells"
+    flow.assert_klayout_clean(name)
 
 
 @pytest.mark.flow
@@ -468,7 +198,7 @@ def test_planted_poly_too_close_is_caught(flow):
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_extraction_gives_the_kit_resistor_with_dataclass_l(flow, name):
     res, _ = CASES[name]
-    ports, devices = parse_extracted(flow.extracted[name])
+    ports, devices = parse_extracted(flow.extracted[name], name)
     assert ports == list(RES_PORTS)
     assert len(devices) == 1, devices
     (d,) = devices
@@ -481,26 +211,20 @@ def test_extraction_gives_the_kit_resistor_with_dataclass_l(flow, name):
 
 @pytest.mark.flow
 def test_without_a_tap_the_body_is_the_bare_substrate(flow):
-    ports, devices = parse_extracted(flow.extracted[NO_TAP_CELL])
+    ports, devices = parse_extracted(flow.extracted[NO_TAP_CELL], NO_TAP_CELL)
     assert ports == ["A", "B"] and len(devices) == 1
     assert devices[0]["nodes"][2] not in ports
 
 
-def _lvs(flow: ResFlow, name: str, schem_text: str, tag: str) -> LvsResult:
-    work = flow.root / "lvs" / f"{name}_{tag}"
-    work.mkdir(parents=True, exist_ok=True)
-    layout = work / "layout.spice"
-    layout.write_text(flow.extracted[name].read_text())
-    schem = work / "schematic.spice"
-    schem.write_text(schem_text)
-    return run_netgen(layout, schem, name, work, flow.env)
+def _lvs(flow: Batch, name: str, schem_text: str, tag: str):
+    return lvs(flow.extracted[name], schem_text, name, flow.root / "lvs" / f"{name}_{tag}")
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_lvs_matches_polyresistor_spice(flow, name):
     result = _lvs(flow, name, res_schematic(CASES[name][0], name), "own")
-    assert result.ok, result.reasons
+    assert result.passed, lvs_report(result)
 
 
 @pytest.mark.flow
@@ -509,54 +233,67 @@ def test_extraction_does_not_match_the_generic_name(flow):
     name = "r035_l30"
     schem = f".subckt {name} A B BODY\nXr A B BODY sky130_fd_pr__res_high_po W=0.35 L=30\n.ends\n"
     result = _lvs(flow, name, schem, "generic")
-    assert not result.ok and any("no matching element" in r or "final" in r for r in result.reasons), result.reasons
+    assert not result.passed and "final_match" in result.failed_terms(), lvs_report(result)
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("factor,ok", [(1.02, False), (0.98, False), (1.005, True), (0.995, True)])
+@pytest.mark.parametrize("factor,ok", TOLERANCE_CASES)
 def test_lvs_length_tolerance_both_sides(flow, factor, ok):
     name = "r069_l17"
     res = CASES[name][0]
     other = PolyResistor(res.name, res.w_um, round(res.l_um * factor, 3))
-    result = _lvs(flow, name, res_schematic(other, name), f"l{factor}")
-    assert result.ok == ok, result.reasons
+    assert_tolerance_case(_lvs(flow, name, res_schematic(other, name), f"l{factor}"), ok)
 
 
 @pytest.mark.flow
 def test_lvs_catches_width_and_body(flow):
     name = "r069_l17"
     wide = PolyResistor(name, 1.41, 17.0)
-    assert not _lvs(flow, name, res_schematic(wide, name), "w141").ok
+    assert not _lvs(flow, name, res_schematic(wide, name), "w141").passed
     body_a = f".subckt {name} A B BODY\n{CASES[name][0].spice('A', 'B', 'A')}\n.ends\n"
-    assert not _lvs(flow, name, body_a, "bodyA").ok
+    assert not _lvs(flow, name, body_a, "bodyA").passed
 
 
 @pytest.mark.flow
-def test_extraction_after_drc_full_drops_the_resistor(flow, tmp_path):
+def test_extraction_after_drc_full_drops_the_resistor(tmp_path):
     # Why extraction runs in its own Magic process: after `drc style drc(full)` in the same session the
     # extracted netlist has no res_high_po (Magic 8.3.629).
-    template = MAGIC_DRC_THEN_EXT
     name = "r035_l1"
-    gds = tmp_path / "one.gds"
-    write_library([res_test_cell(CASES[name][0], name, True)[0]], gds)
-    rc, paths = magic_extract(gds, [name], tmp_path, flow.env, template=template, tag="both")
-    assert rc == 0 and name in paths
-    _, devices = parse_extracted(paths[name])
+    gds = write_library([res_test_cell(CASES[name][0], name, True)[0]], tmp_path / "one.gds")
+    paths = magic_extract(gds, [name], tmp_path / "both", steps=("drc", "extract"))
+    _, devices = parse_extracted(paths[name], name)
     assert devices == []
+    # the control: the same cell in a process of its own extracts the resistor
+    paths = magic_extract(gds, [name], tmp_path / "alone")
+    assert len(parse_extracted(paths[name], name)[1]) == 1
 
 
 @pytest.mark.flow
-def test_missing_inputs_fail(flow, tmp_path):
-    rc, out = run_magic(MAGIC_DRC, tmp_path / "absent.gds", ["x"], tmp_path, flow.env, "drc")
-    assert rc == 3 and "ORSUM-NOGDS" in out
+def test_missing_inputs_fail(tmp_path):
+    # The batch runners of tests/flowtools.py (the wrappers' own gates are tested in test_signoff_*).
+    absent = tmp_path / "absent.gds"
+    run = run_magic(("drc",), absent, ["x"], tmp_path / "absent")
+    assert run.status == 2 and run.returncode == 2 and not run.ok, run.output[-2000:]
+    with pytest.raises(AssertionError, match="no GDS file"):
+        magic_drc(absent, ["x"], tmp_path / "drc")
+    with pytest.raises(AssertionError, match="no GDS file"):
+        magic_extract(absent, ["x"], tmp_path / "ext")
+    # a cell missing from a real GDS: Magic's own check, and the pre-check before it
+    gds = write_library([res_test_cell(CASES["r035_l1"][0], "r035_l1", True)[0]], tmp_path / "one.gds")
+    run = run_magic(("drc", "extract"), gds, ["r035_l1", "nocell"], tmp_path / "nocell")
+    assert run.status == 4 and not run.ok and "ORSUM_DRC" not in run.output, run.output[-2000:]
+    with pytest.raises(AssertionError, match="nocell"):
+        magic_drc(gds, ["r035_l1", "nocell"], tmp_path / "drc2")
+    # a garbled GDS: the pre-check refuses it
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(gds.read_bytes()[: gds.stat().st_size // 2])
     with pytest.raises(AssertionError):
-        magic_drc(tmp_path / "absent.gds", ["x"], tmp_path, flow.env)
+        magic_extract(garbled, ["r035_l1"], tmp_path / "ext2")
+    with pytest.raises(AssertionError, match="no GDS file"):
+        klayout_items(absent, "ORSUM_RES", tmp_path / "klayout")
+    with pytest.raises(SignoffError, match="no KLayout report"):
+        items_by_cell(tmp_path / "absent.lyrdb")
     with pytest.raises(AssertionError, match="no extracted netlist"):
-        parse_extracted(tmp_path / "absent.spice")
-    report = tmp_path / "r.lyrdb"
-    run_klayout(tmp_path / "absent.gds", report, flow.env)
-    with pytest.raises(AssertionError):
-        parse_lyrdb(report)
-    schem = tmp_path / "s.spice"
-    schem.write_text(res_schematic(CASES["r035_l1"][0], "r035_l1"))
-    assert not run_netgen(tmp_path / "absent.spice", schem, "r035_l1", tmp_path, flow.env).ok
+        parse_extracted(tmp_path / "absent.spice", "r035_l1")
+    schem = res_schematic(CASES["r035_l1"][0], "r035_l1")
+    assert not lvs(tmp_path / "absent.spice", schem, "r035_l1", tmp_path / "lvs").passed

@@ -1,19 +1,24 @@
 """The spine layout (orsum.cells.spine_layout.draw_spine): the drawing's own checks, then (marked flow) the
-real tools on the flat cell and on copies of it with one planted fault each.
+real tools on what the project's sign-off flow does not check itself.
 
-The tool runners are the local ones of test_resistor_layout (Magic DRC and extraction in separate
-processes, KLayout's sky130A_mr deck, Netgen with the kit setup and a port-order check). Magic names the
-load and bias resistors by the kit's fixed-width names, which PolyResistor.spice writes too (see
-test_resistor_layout). A missing tool is a failure, never a skip.
+The flow (`make signoff`, orsum.signoff.flow) signs the spine off: Magic and KLayout DRC, extraction,
+Netgen LVS with the port order; tests/test_faults.py plants the fixed faults (met1 bridge, missing via,
+spacing cut, W past the LVS tolerance, swapped ports) on copies and runs that flow on them. Here: the
+spine extracted by the flow's own extraction wrapper (LVS, C and R+C views), for the facts the flow
+does not check (the order pins are written is the extracted port order, the extracted devices are the
+dataclass's, P/N halves see the same parasitics, the R+C view holds resistances), and the other sizes
+the floorplan draws, checked by both DRC decks and LVS with the shared batch runners of
+tests/flowtools.py. Magic names the load and bias resistors by the kit's fixed-width names, which
+PolyResistor.spice writes too (see test_resistor_layout). A missing tool is a failure, never a skip.
 """
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
+from flowtools import Batch, lvs, lvs_report, parse_extracted, run_batch
 from orsum.cells.layout_result import CellLayout
 from orsum.cells.netlist import Instance
 from orsum.cells.spine import PORTS, SpineCell
@@ -26,9 +31,8 @@ from orsum.layout.builder import Builder
 from orsum.layout.checks import generator_rule_errors
 from orsum.layout.geometry import LayoutRuleError, Rect
 from orsum.pdk import layers as R
+from orsum.signoff.extract import Extraction, extract
 from orsum.spec.specification import load_specification
-from test_resistor_layout import (klayout_ran_everything, magic_drc, magic_extract, parse_extracted, parse_lyrdb,
-                                  run_klayout, run_netgen, tool_env, write_library, MAGIC_C, MAGIC_RC)
 
 CELL = SpineCell()
 # The lead's floorplan budget for the spine inside the slice (not a specification limit; the
@@ -234,123 +238,53 @@ def test_drawn_sizes_follow_the_dataclass(spine):
 # ==================================================================================================
 # Flow
 # ==================================================================================================
-SPACING_CELL = "spine_spacing"   # a met1 island 0.10 um above the VSS rail (met1.2 asks 0.14)
-BRIDGE_CELL = "spine_bridge"     # met1 joining the pair's gate buses A (SP) and B (SN)
-NOVIA_CELL = "spine_novia"       # INP's via onto the switch drain removed
-PINORDER_CELL = "spine_pinorder" # the same pins written in reverse order
+PINORDER_CELL = "spine_pinorder" # the spine's pins written in reverse order
 
 
-def _copy(spine: CellLayout, name: str, drop=lambda s: False, add: list[Rect] = ()) -> Builder:
+def _pinorder_cell(spine: CellLayout) -> Builder:
     src = spine.builder
-    b = Builder(name)
-    b.shapes = [s for s in src.shapes if not drop(s)] + list(add)
-    b.pins = list(src.pins)
+    b = Builder(PINORDER_CELL)
+    b.shapes = list(src.shapes)
+    b.pins = list(reversed(src.pins))
     b.labels = list(src.labels)
     b.boundary = src.boundary
     return b
 
 
-def _spacing_cell(spine: CellLayout) -> Builder:
-    rail_top = round(spine.pins["VSS"][0][1][3] * 1000)
-    cx = round(spine.width_um * 1000) // 2 - 6000
-    cx -= cx % 5
-    return _copy(spine, SPACING_CELL, add=[Rect("met1", cx, rail_top + 100, cx + 400, rail_top + 400, "planted")])
-
-
-def _bridge_cell(spine: CellLayout) -> Builder:
-    b = spine.builder
-    ga, gb = _named(b, "MI.GA.L"), _named(b, "MI.GB.L")      # left half: A (SP) upper row, B (SN) lower
-    x = round(gb.cx) - round(gb.cx) % 5
-    return _copy(spine, BRIDGE_CELL, add=[Rect("met1", x, gb.y1 - 10, x + 300, ga.y0 + 10, "planted_bridge")])
-
-
-def _novia_cell(spine: CellLayout) -> Builder:
-    return _copy(spine, NOVIA_CELL, drop=lambda s: s.layer == "via" and s.name.startswith("INP."))
-
-
-def _pinorder_cell(spine: CellLayout) -> Builder:
-    b = _copy(spine, PINORDER_CELL)
-    b.pins = list(reversed(b.pins))
-    return b
-
-
-@dataclass
-class SpineFlow:
-    root: Path
-    env: dict[str, str]
-    drc: dict[str, int]
-    why: dict[str, list[str]]
-    extracted: dict[str, Path]
-    rc_rc: int
-    rc_netlist: dict[str, Path]
-    c_netlist: dict[str, Path]
-    categories: list[str]
-    items: dict[str, list[str]]
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory, spine) -> Extraction:
+    """The spine through the flow's own extraction wrapper: LVS, C and R+C views, each loaded in ngspice."""
+    root = tmp_path_factory.mktemp("spine_extract")
+    ext = extract(spine.write_gds(root / "spine.gds"), CELL.name, root / "extract")
+    assert ext.verdict.passed, f"{ext.verdict.summary()}: {ext.verdict.messages[:10]}"
+    return ext
 
 
 @pytest.fixture(scope="module")
-def flow(tmp_path_factory, spine) -> SpineFlow:
-    root = tmp_path_factory.mktemp("spine_flow")
-    env = tool_env(root / "home")
-    gds = root / "spine.gds"
-    spine.write_gds(gds)
-    faults = [_spacing_cell(spine), _bridge_cell(spine), _novia_cell(spine), _pinorder_cell(spine)]
-    fgds = root / "faults.gds"
-    write_library(faults, fgds)
-    counts, why = magic_drc(gds, [CELL.name], root / "drc", env)
-    fcounts, fwhy = magic_drc(fgds, [SPACING_CELL], root / "drc_faults", env)
-    rc, extracted = magic_extract(gds, [CELL.name], root / "ext", env)
-    assert rc == 0, f"Magic extraction exit {rc}"
-    rc, fext = magic_extract(fgds, [BRIDGE_CELL, NOVIA_CELL, PINORDER_CELL], root / "ext_faults", env)
-    assert rc == 0, f"Magic extraction exit {rc}"
-    rc_rc, rc_net = magic_extract(gds, [CELL.name], root / "rc", env, template=MAGIC_RC, tag="rc", suffix="rc")
-    rc, c_net = magic_extract(gds, [CELL.name], root / "c", env, template=MAGIC_C, tag="c", suffix="c")
-    assert rc == 0, f"Magic C extraction exit {rc}"
-    kgds = root / "spine_klayout.gds"
-    write_library([spine.builder, faults[0]], kgds, wrapper="ORSUM_SPINE")
-    report = root / "spine.lyrdb"
-    proc = run_klayout(kgds, report, env)
-    (root / "klayout.log").write_text(proc.stdout + proc.stderr)
-    assert proc.returncode == 0, f"KLayout exit {proc.returncode}: {proc.stderr[-2000:]}"
-    categories, items = parse_lyrdb(report)
-    return SpineFlow(root, env, {**counts, **fcounts}, {**why, **fwhy}, {**extracted, **fext}, rc_rc, rc_net,
-                     c_net, categories, items)
+def variants_flow(tmp_path_factory, spine) -> Batch:
+    """Both DRC decks and extraction of the size variants; the pin-order copy is only extracted."""
+    builders = [draw_spine(cell).builder for cell in VARIANTS.values()]
+    return run_batch(builders, tmp_path_factory.mktemp("spine_variants"), "ORSUM_VARIANTS",
+                     extract_also=[_pinorder_cell(spine)])
 
 
 @pytest.mark.flow
-def test_magic_drc_full_clean(flow):
-    assert flow.drc[CELL.name] == 0, flow.why[CELL.name]
+def test_extracted_port_order_is_the_schematics(extracted):
+    ports, _ = parse_extracted(extracted.netlist("lvs"), CELL.name)
+    assert ports == list(CELL.ports) == list(extracted.ports)
 
 
 @pytest.mark.flow
-def test_klayout_drc_clean(flow):
-    klayout_ran_everything(flow.categories)
-    assert flow.items.get(CELL.name, []) == []
-    assert flow.items.get("ORSUM_SPINE", []) == []
-
-
-@pytest.mark.flow
-def test_planted_spacing_cut_is_caught_by_both_decks(flow):
-    assert flow.drc[SPACING_CELL] >= 1
-    assert any("Metal1 spacing" in w for w in flow.why[SPACING_CELL]), flow.why[SPACING_CELL]
-    assert "m1.2" in flow.items.get(SPACING_CELL, []), flow.items
-
-
-@pytest.mark.flow
-def test_extracted_port_order_is_the_schematics(flow):
-    ports, _ = parse_extracted(flow.extracted[CELL.name])
-    assert ports == list(CELL.ports)
-
-
-@pytest.mark.flow
-def test_extracted_port_order_follows_the_order_pins_are_written(flow):
-    ports, _ = parse_extracted(flow.extracted[PINORDER_CELL])
+def test_extracted_port_order_follows_the_order_pins_are_written(variants_flow):
+    # With the test above: the same shapes and pins, written in reverse, extract in reverse. The flow's
+    # LVS compares port orders, so the pins must be written in the schematic's order.
+    ports, _ = parse_extracted(variants_flow.extracted[PINORDER_CELL], PINORDER_CELL)
     assert ports == list(reversed(CELL.ports))
 
 
 @pytest.mark.flow
-def test_extracted_devices(flow):
-    _, devices = parse_extracted(flow.extracted[CELL.name])
+def test_extracted_devices(extracted):
+    _, devices = parse_extracted(extracted.netlist("lvs"), CELL.name)
     by_model: dict[str, list[dict]] = {}
     for d in devices:
         by_model.setdefault(d["model"], []).append(d)
@@ -369,96 +303,27 @@ def test_extracted_devices(flow):
     assert all(d["nodes"][2] == "VSS" for d in loads + bias), "resistor body = substrate = VSS"
 
 
-def _lvs(flow: SpineFlow, cell: str, tag: str, schem_text: str | None = None) -> object:
-    work = flow.root / "lvs" / tag
-    work.mkdir(parents=True, exist_ok=True)
-    layout = work / "layout.spice"
-    layout.write_text(flow.extracted[cell].read_text())
-    schem = work / "schematic.spice"
-    text = schem_text if schem_text is not None else CELL.spice()
-    schem.write_text(text.replace(f".subckt {CELL.name} ", f".subckt {cell} ").replace(f".ends {CELL.name}", f".ends {cell}"))
-    return run_netgen(layout, schem, cell, work, flow.env)
-
-
 @pytest.mark.flow
-def test_lvs_unique_match_pins_and_properties(flow):
-    result = _lvs(flow, CELL.name, "spine")
-    assert result.ok, result.reasons
-
-
-@pytest.mark.flow
-def test_lvs_fails_on_swapped_schematic_ports(flow):
-    line = f".subckt {CELL.name} {' '.join(PORTS)}"
-    assert line in CELL.spice()
-    text = CELL.spice().replace(line, f".subckt {CELL.name} {' '.join(('VDD', 'VSS', 'INN', 'INP') + PORTS[4:])}")
-    result = _lvs(flow, CELL.name, "swapped", text)
-    assert not result.ok and any("port order" in r for r in result.reasons)
-
-
-@pytest.mark.flow
-@pytest.mark.parametrize("cell", [BRIDGE_CELL, NOVIA_CELL])
-def test_lvs_fails_on_planted_fault(flow, cell):
-    result = _lvs(flow, cell, cell)
-    assert not result.ok, "a planted fault passed LVS"
-
-
-@pytest.mark.flow
-def test_rc_extraction_runs(flow):
-    assert flow.rc_rc == 0, f"R+C extraction exit {flow.rc_rc} (139 is the known segfault)"
-    net = flow.rc_netlist[CELL.name]
-    ports, devices = parse_extracted(net)
+def test_rc_extraction_holds_resistance_and_every_device(extracted):
+    # The wrapper's verdict already holds: no crash (R extraction segfaults on shorted ports), the same
+    # ports in every view, kit devices with known parameters, no negative parasitics, ngspice loads it.
+    net = extracted.netlist("rc")
+    ports, devices = parse_extracted(net, CELL.name)
     assert ports == list(CELL.ports)
     lines = net.read_text().splitlines()
     assert sum(1 for ln in lines if ln[:1] in ("R", "r")) > 0, "no extracted resistance"
     assert sum(1 for ln in lines if ln[:1] in ("C", "c")) > 0, "no extracted capacitance"
-    assert len(devices) == len(parse_extracted(flow.extracted[CELL.name])[1])
-
-
-@dataclass
-class VariantFlow:
-    root: Path
-    env: dict[str, str]
-    drc: dict[str, int]
-    why: dict[str, list[str]]
-    extracted: dict[str, Path]
-    items: dict[str, list[str]]
-
-
-@pytest.fixture(scope="module")
-def variants_flow(tmp_path_factory) -> VariantFlow:
-    root = tmp_path_factory.mktemp("spine_variants")
-    env = tool_env(root / "home")
-    builders = [draw_spine(cell).builder for cell in VARIANTS.values()]
-    names = list(VARIANTS)
-    gds = root / "variants.gds"
-    write_library(builders, gds)
-    counts, why = magic_drc(gds, names, root / "drc", env)
-    rc, extracted = magic_extract(gds, names, root / "ext", env)
-    assert rc == 0, f"Magic extraction exit {rc}"
-    kgds = root / "variants_klayout.gds"
-    write_library(builders, kgds, wrapper="ORSUM_VARIANTS")
-    report = root / "variants.lyrdb"
-    proc = run_klayout(kgds, report, env)
-    assert proc.returncode == 0, f"KLayout exit {proc.returncode}: {proc.stderr[-2000:]}"
-    categories, items = parse_lyrdb(report)
-    klayout_ran_everything(categories)
-    return VariantFlow(root, env, counts, why, extracted, items)
+    assert len(devices) == len(parse_extracted(extracted.netlist("lvs"), CELL.name)[1])
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("name", sorted(VARIANTS))
 def test_variant_drc_and_lvs(variants_flow, name):
     f = variants_flow
-    assert f.drc[name] == 0, f.why[name]
-    assert f.items.get(name, []) == [] and f.items.get("ORSUM_VARIANTS", []) == []
-    work = f.root / "lvs" / name
-    work.mkdir(parents=True, exist_ok=True)
-    layout = work / "layout.spice"
-    layout.write_text(f.extracted[name].read_text())
-    schem = work / "schematic.spice"
-    schem.write_text(VARIANTS[name].spice())
-    result = run_netgen(layout, schem, name, work, f.env)
-    assert result.ok, result.reasons
+    f.assert_magic_clean(name)
+    f.assert_klayout_clean(name)
+    result = lvs(f.extracted[name], VARIANTS[name].spice(), name, f.root / "lvs" / name)
+    assert result.passed, lvs_report(result)
 
 
 _UNITS = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3}
@@ -512,10 +377,10 @@ def test_asymmetry_check_counts_a_missing_counterpart():
 
 
 @pytest.mark.flow
-def test_halves_see_the_same_parasitics(flow):
+def test_halves_see_the_same_parasitics(extracted):
     # P/N counterparts of every coupling of the signal nets agree within 0.3 fF; the sampled nodes'
     # capacitance to ground within 1 %. (Measured: within 0.2 fF, SP-VSS 26.14 / SN-VSS 26.20 fF.)
-    cc = coupling_fF(flow.c_netlist[CELL.name])
+    cc = coupling_fF(extracted.netlist("c"))
     checked, bad = asymmetries(cc, 0.3)
     assert checked >= 20 and bad == [], bad
     sp, sn = cc[("SP", "VSS")], cc[("SN", "VSS")]

@@ -165,9 +165,10 @@ def write_result(setup: BenchSetup, bench: str, corner: SimCorner, models: str, 
     return result, path
 
 
-def run_corners(task: Callable[[SimCorner], object], corners: Sequence[SimCorner], jobs: int = 2) -> list:
-    """Run task(corner) for every corner, at most `jobs` at once (each task runs its ngspice processes one
-    after another). Every corner runs to its end; if any failed, raise one error naming each failure."""
+def run_corners(task: Callable, corners: Sequence, jobs: int = 2) -> list:
+    """Run task(item) for every item (a corner, or a (setup, corner) pair), at most `jobs` at once (each task
+    runs its ngspice processes one after another). Every task runs to its end; if any failed, raise one
+    error naming each failure."""
     if jobs < 1:
         raise BenchError(f"jobs must be at least 1, got {jobs}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -177,7 +178,15 @@ def run_corners(task: Callable[[SimCorner], object], corners: Sequence[SimCorner
             try:
                 outcomes.append(f.result())
             except (SimError, BenchError, RuntimeError) as exc:
-                errors.append(f"{c.name}: {exc}")
+                errors.append(f"{_task_label(c)}: {exc}")
     if errors:
         raise BenchError("corner runs failed: " + " | ".join(errors))
     return outcomes
+
+
+def _task_label(item) -> str:
+    if isinstance(item, tuple):
+        return " ".join(_task_label(x) for x in item)
+    if isinstance(item, BenchSetup):
+        return item.view
+    return getattr(item, "name", str(item))

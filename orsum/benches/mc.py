@@ -14,6 +14,7 @@ specification's confidence, chi-square), mean_os_V, max_abs_os_V, A_v_mc_mean (m
 from __future__ import annotations
 
 import math
+from typing import Sequence
 
 from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
 from orsum.benches.stats import sample_sigma, sigma_upper_bound
@@ -71,6 +72,22 @@ def deck(setup: BenchSetup, corner: SimCorner, runs: int, seed: int) -> str:
     return "\n".join(lines) + "\n"
 
 
+def summarise(offsets: Sequence[float], gains: Sequence[float], confidence: float) -> dict[str, float]:
+    """The record's figures from per-run input offsets (V) and gains (V/V)."""
+    if len(offsets) != len(gains) or len(offsets) < 2:
+        raise BenchError(f"{len(offsets)} offsets and {len(gains)} gains: need two or more of each, paired")
+    runs = len(offsets)
+    sigma = sample_sigma(offsets)
+    return {
+        "sigma_os_V": sigma,
+        "sigma_os_upper95_V": sigma_upper_bound(sigma, runs, confidence),
+        "mean_os_V": math.fsum(offsets) / runs,
+        "max_abs_os_V": max(abs(v) for v in offsets),
+        "A_v_mc_mean": math.fsum(gains) / runs,
+        "runs": float(runs),
+    }
+
+
 def run(setup: BenchSetup, corner: SimCorner, runs: int | None = None, seed: int = DEFAULT_SEED) -> BenchOutcome:
     check_netlist(setup)
     cond = conditions(setup.spec_path)
@@ -86,15 +103,7 @@ def run(setup: BenchSetup, corner: SimCorner, runs: int | None = None, seed: int
             raise BenchError(f"Monte Carlo run {i}: zero differential gain")
         offsets.append(-r[f"x_{i}"])
         gains.append(r[f"a_{i}"])
-    sigma = sample_sigma(offsets)
-    figures = {
-        "sigma_os_V": sigma,
-        "sigma_os_upper95_V": sigma_upper_bound(sigma, runs, cond.upper_confidence),
-        "mean_os_V": math.fsum(offsets) / runs,
-        "max_abs_os_V": max(abs(v) for v in offsets),
-        "A_v_mc_mean": math.fsum(gains) / runs,
-        "runs": float(runs),
-    }
+    figures = summarise(offsets, gains, cond.upper_confidence)
     units = {"sigma_os_V": "V", "sigma_os_upper95_V": "V", "mean_os_V": "V", "max_abs_os_V": "V",
              "A_v_mc_mean": "V/V", "runs": "1",
              "notes": (f"local mismatch ({corner.mc_models}), setseed {seed}, {runs} runs; offset = input "

@@ -61,13 +61,21 @@ def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
     else:
         verdicts["lvs"] = Verdict.build("netgen-lvs", cell, {"layout_netlist": "not extracted"},
                                         ["extraction failed, so LVS could not run"])
-    area = boundary_area_mm2(gds, cell)
-    record = BenchResult(cell=cell, run=Run(bench="layout", corner="layout", models="-", temp_c=27.0, vdd=1.8,
-                                            view="layout", seed=None, runs=1, commit=source_commit()),
-                         figures={"area_mm2": area}, units={"area_mm2": "mm²"})
-    record.write(build / "results" / "layout" / "layout-layout.result.json")
-    summary = {name: {"passed": v.passed, "failed_terms": v.failed_terms(), "report": str(v.report),
-                      "messages": v.messages[:20]} for name, v in verdicts.items()}
+    record_path = build / "results" / "layout" / "layout-layout.result.json"
+    record_path.unlink(missing_ok=True)              # a stale area record must not outlive a failed read
+    try:
+        area: float | None = boundary_area_mm2(gds, cell)
+        verdicts["layout"] = Verdict.build("layout", cell, {"prBoundary": True}, [f"area {area:.6g} mm²"])
+    except Exception as exc:                         # gdstk raises plain errors on a broken file
+        area = None
+        verdicts["layout"] = Verdict.build("layout", cell, {"prBoundary": f"not read: {exc}"})
+    if area is not None:
+        record = BenchResult(cell=cell, run=Run(bench="layout", corner="layout", models="-", temp_c=27.0, vdd=1.8,
+                                                view="layout", seed=None, runs=1, commit=source_commit()),
+                             figures={"area_mm2": area}, units={"area_mm2": "mm²"})
+        record.write(record_path)
+    summary: dict = {name: {"passed": v.passed, "failed_terms": v.failed_terms(), "report": str(v.report),
+                            "messages": v.messages[:20]} for name, v in verdicts.items()}
     summary["area_mm2"] = area
     write_atomic(out / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
     return verdicts

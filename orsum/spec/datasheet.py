@@ -145,11 +145,38 @@ def render(spec: Specification, report: CellReport) -> str:
             by = {c.corner: c for c in v.corners}
             rows.append([r.row.id, v.view] + [_corner_cell(r, by.get(lb)) for lb in labels])
     out += _table(["row", "view"] + labels, rows)
+    out += _bias_and_crosschecks(report)
     problems = [f"- {r.row.id} at {v.view}{'' if v.gating else ' (reported beside)'}: " + "; ".join(v.problems())
                 for r in report.rows if r.row.binding for v in r.views if v.problems()]
     if problems:
         out += ["", "## Failures and missing corners", ""] + problems
     return "\n".join(out) + "\n"
+
+
+def _bias_and_crosschecks(report: CellReport) -> list[str]:
+    """Common modes from the op records (the specification asks the datasheet to state the input common
+    mode) and every transient cross-check verdict the tran and frames records carry."""
+    ops = sorted((b for b in report.records if b.run.bench == "op"), key=lambda b: (b.run.view, b.run.corner))
+    out: list[str] = []
+    if ops:
+        out += ["", "## Bias point (op bench)", "",
+                "The input common mode is set by the source that drives INP/INN, outside the cell; the op bench "
+                "applies the value below with zero differential input and CLK held at VDD.", ""]
+        out += _table(("view", "corner", "input common mode", "output common mode", "output offset", "commit"),
+                      [(b.run.view, b.run.corner, f"{b.figures['V_in_cm_V']:g} V",
+                        f"{b.figures['V_out_cm_V']:.4g} V", f"{b.figures['V_out_diff_V'] * 1e3:.4g} mV", b.run.commit)
+                       for b in ops if {"V_in_cm_V", "V_out_cm_V", "V_out_diff_V"} <= set(b.figures)])
+    checks = sorted((b for b in report.records if "checks" in b.units),
+                    key=lambda b: (b.run.bench, b.run.view, b.run.corner))
+    if checks:
+        out += ["", "## Independent cross-checks", "",
+                "Each figure held against an independent simulation of the same netlist and corner (transient "
+                "sine vs .ac gain, transient average vs .op current, trrandom noise vs .noise density); the "
+                "tolerances are stated in each line.", ""]
+        out += _table(("bench", "view", "corner", "seed", "checks"),
+                      [(b.run.bench, b.run.view, b.run.corner, "-" if b.run.seed is None else str(b.run.seed),
+                        b.units["checks"]) for b in checks])
+    return out
 
 
 def write_datasheets(spec: Specification, records: Sequence[BenchResult], out: Path, cells: Sequence[str],

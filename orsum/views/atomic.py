@@ -6,12 +6,23 @@ import tempfile
 from pathlib import Path
 
 
+def _read_umask() -> int:
+    # Read once, at import: os.umask can only be read by setting it, which is not thread-safe.
+    mask = os.umask(0o022)
+    os.umask(mask)
+    return mask
+
+
+_UMASK = _read_umask()
+
+
 def write_atomic(path: Path | str, data: str | bytes) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     mode = "wb" if isinstance(data, bytes) else "w"
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
     try:
+        os.chmod(tmp, 0o666 & ~_UMASK)       # mkstemp makes 0600; a view is an ordinary file
         with os.fdopen(fd, mode) as handle:
             handle.write(data)
             handle.flush()

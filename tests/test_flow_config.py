@@ -1,0 +1,55 @@
+"""The flow's own settings equal the specification's: which views the benches run at every corner, how the
+extraction is made, and the conditions the benches apply (load, frequencies, clock, Monte Carlo counts)."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from orsum.benches import frames
+from orsum.benches.suite import ORDER
+from orsum.sim.corners import conditions, corners
+from orsum.spec.specification import load_specification
+
+REPO = Path(__file__).resolve().parents[1]
+
+
+def makefile_bench_views() -> list[str]:
+    text = (REPO / "Makefile").read_text()
+    m = re.search(r"^benches:\n(?:\t.*\n)+", text, re.M)
+    assert m, "Makefile has no benches target"
+    return re.findall(r"--view (schematic|extracted_rc|extracted_c) --netlist", m.group(0))
+
+
+def test_benches_run_every_view_the_specification_judges_or_reports():
+    spec = load_specification()
+    want = list(spec.signoff_views) + list(spec.extraction.reported_views)
+    assert sorted(makefile_bench_views()) == sorted(want) == ["extracted_c", "extracted_rc", "schematic"]
+
+
+def test_benches_run_at_every_corner_of_the_specification():
+    spec = load_specification()
+    got = [(c.name, c.models, c.mc_models, c.temp_c, c.vdd) for c in corners()]
+    assert got == [(c.name, c.models, c.models + "_mm", c.temp_c, c.vdd_V) for c in spec.corners]
+    assert got == [("typical", "tt", "tt_mm", 27.0, 1.8), ("slow extreme", "ss", "ss_mm", 125.0, 1.8),
+                   ("fast extreme", "ff", "ff_mm", -40.0, 1.8)]
+    assert ORDER == ("op", "frames", "ac", "noise", "mc", "tran")
+
+
+def test_bench_conditions_equal_the_specification():
+    c = conditions()
+    assert (c.load_F, c.gain_Hz, c.noise_Hz, c.mc_short_runs, c.mc_full_runs, c.upper_confidence) == (
+        0.5e-12, 100e3, 10e6, 50, 200, 0.95)
+    setup_clock = load_specification().operating_point
+    assert (setup_clock.f_clk_Hz, setup_clock.prbs_n) == (140e6, 7)
+    assert frames.FRAMES >= 1 and frames.SETTLE_FRAMES >= 1
+
+
+def test_extraction_is_coupling_c_and_extresist_as_the_specification_says():
+    ex = load_specification().extraction
+    assert ex.coupling_cthresh == 0.0 and ex.resistance
+    tcl = (REPO / "orsum" / "signoff" / "tcl" / "extract.tcl").read_text()
+    rc = tcl[tcl.index('puts "ORSUM_STAGE rc"'):]
+    c_only = tcl[tcl.index('puts "ORSUM_STAGE c"'):tcl.index('puts "ORSUM_STAGE rc"')]
+    for line in ("extract do resistance", "extresist all", "ext2spice cthresh 0", "ext2spice extresist on"):
+        assert line in rc, line
+    assert "ext2spice cthresh 0" in c_only and "extresist" not in c_only
