@@ -1,6 +1,7 @@
 """The registry of built inventory items: complete, and every 'built' claim points at something real."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,9 @@ from orsum.spec.registry import DEFAULT_REGISTRY, RegistryError, load_registry
 from orsum.spec.specification import load_specification
 
 SPEC = load_specification()
-TEXT = DEFAULT_REGISTRY.read_text(encoding="utf-8")
+# The committed registry with every claim emptied: the cases below add their own claims to it, against a
+# repository of their own in tmp_path, so they do not depend on what the project has built.
+TEXT = re.sub(r"= \[[^\]]*\]", "= []", DEFAULT_REGISTRY.read_text(encoding="utf-8"))
 
 
 def _repo(tmp_path: Path) -> Path:

@@ -1,6 +1,7 @@
 """The one unmet list and its command."""
 from __future__ import annotations
 
+import dataclasses
 import importlib.util
 import subprocess
 import sys
@@ -18,7 +19,10 @@ R = importlib.util.module_from_spec(_s)
 _s.loader.exec_module(R)
 
 SPEC = load_specification()
-ITEMS = load_registry(SPEC)
+# The cases judge the list's logic on a registry with nothing built; the committed registry is read by
+# test_module_entry_point_runs.
+ITEMS = [dataclasses.replace(i, built_by=()) for i in load_registry(SPEC)]
+N_BUILT = sum(1 for i in load_registry(SPEC) if i.built)
 N_INVENTORY = sum(len(x) for x in (SPEC.inventory.cells, SPEC.inventory.benches, SPEC.inventory.proofs,
                                    SPEC.inventory.faults))
 
@@ -135,7 +139,7 @@ def test_module_entry_point_runs(tmp_path):
     proc = subprocess.run([sys.executable, "-m", "orsum.spec.unmet", "--results", str(tmp_path / "build")],
                           cwd=REPO_ROOT, capture_output=True, text=True, timeout=120)
     assert proc.returncode == 0, proc.stderr
-    assert proc.stdout.splitlines()[-1] == f"unmet total: {len(SPEC.rows) + N_INVENTORY}"
+    assert proc.stdout.splitlines()[-1] == f"unmet total: {len(SPEC.rows) + N_INVENTORY - N_BUILT}"
     proc = subprocess.run([sys.executable, "-m", "orsum.spec.unmet", "--results", str(tmp_path / "nothing")],
                           cwd=REPO_ROOT, capture_output=True, text=True, timeout=120)
     assert proc.returncode != 0

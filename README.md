@@ -24,8 +24,9 @@ make test    # the main job, then the test suite, the met-rows gate and the unme
 | target | what it does |
 |---|---|
 | `make views CELL=spine` | `build/spine/spine.{spice,gds,lef}` from the cell's dataclass |
+| `make publish` | copy the small views (schematic SPICE, LVS-extracted SPICE, LEF) to `views/<cell>/`, which are committed; a test fails when they differ from what the flow writes |
 | `make signoff` | Magic drc(full), KLayout sky130A_mr.drc (FEOL, BEOL, off-grid, floating metal), Magic extraction (LVS, C, R+C), Netgen LVS with port order; reports under `build/<cell>/signoff/` |
-| `make benches` | op, frames (clocked supply current), ac, noise, Monte Carlo offset, transient cross-checks at the three corners, on the schematic and both extractions |
+| `make benches` | op, frames (supply current over whole frames with CLK at f_CLK), ac, noise, Monte Carlo offset, transient cross-checks, at the three corners, on the schematic and both extractions |
 | `make datasheet` | `docs/datasheets/<cell>.md`, every figure with the run that made it |
 | `make unmet` | the one list of unmet rows, cells, benches, proofs and faults (`UNMET ...` lines, then a count) |
 | `make metgate` / `make metrecord` | fail if a row recorded as met is now missed / add newly met rows to the record |
@@ -45,3 +46,15 @@ orsum/signoff   Magic DRC, KLayout DRC, extraction, Netgen LVS: one Verdict type
 orsum/spec      specification parser, row check, unmet list, met-rows record, datasheet writer
 tests/          cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (deliberate bugs)
 ```
+
+## What is committed and what is not
+
+Committed: sources, `views/<cell>/` (SPICE, LVS-extracted SPICE, LEF), `docs/datasheets/<cell>.md`,
+`orsum/spec/built.toml` (which inventory items are built) and `orsum/spec/met_rows.json` (rows once met).
+Never committed: GDS, waveforms, extraction output, logs and run folders (all under `build/`).
+
+## The cells
+
+- `spine` — two NMOS sampling switches onto 14 x 14 um MIM capacitors and a resistively loaded NMOS
+  differential pair with its own bias (poly resistor into a diode-connected NMOS, mirrored into the tail).
+  Input common mode 0.9 V, set by the driving source. Figures, with the run behind each: `docs/datasheets/spine.md`.
