@@ -15,61 +15,61 @@ Verdict: every binding row met (σ_os, I_slice, area only as part of the channel
 
 | bench | view | corner | models | temp | seed | runs | commit | figures |
 |---|---|---|---|---|---|---|---|---|
-| ac | extracted_c | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | extracted_c | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | extracted_c | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | extracted_rc | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | schematic | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | schematic | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| ac | schematic | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
-| frames | extracted_c | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_c | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_c | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_rc | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | schematic | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | schematic | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| frames | schematic | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_frames_A, I_op_A, xcheck_failures |
-| layout | layout | layout | - | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | area_mm2 |
-| mc | extracted_c | fast extreme | ff_mm | -40 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | extracted_c | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | extracted_c | typical | tt_mm | 27 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | extracted_rc | fast extreme | ff_mm | -40 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | extracted_rc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | extracted_rc | typical | tt_mm | 27 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | schematic | fast extreme | ff_mm | -40 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | schematic | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| mc | schematic | typical | tt_mm | 27 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
-| noise | extracted_c | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_c | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_c | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| op | extracted_c | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_c | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_c | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | fast extreme | ff | -40 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| tran | extracted_c | fast extreme | ff | -40 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_c | slow extreme | ss | 125 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_c | typical | tt | 27 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_rc | fast extreme | ff | -40 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_rc | slow extreme | ss | 125 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_rc | typical | tt | 27 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | fast extreme | ff | -40 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | slow extreme | ss | 125 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | typical | tt | 27 °C | 1234 | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| ac | extracted_c | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | extracted_c | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | extracted_c | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | extracted_rc | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | schematic | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | schematic | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| ac | schematic | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, f_3dB_Hz |
+| frames | extracted_c | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_c | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_c | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_rc | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | schematic | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | schematic | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| frames | schematic | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_frames_A, I_op_A, xcheck_failures |
+| layout | layout | layout | - | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | area_mm2 |
+| mc | extracted_c | fast extreme | ff_mm | -40 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | extracted_c | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | extracted_c | typical | tt_mm | 27 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | extracted_rc | fast extreme | ff_mm | -40 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | extracted_rc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | extracted_rc | typical | tt_mm | 27 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | schematic | fast extreme | ff_mm | -40 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | schematic | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| mc | schematic | typical | tt_mm | 27 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_V |
+| noise | extracted_c | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_c | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_c | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| op | extracted_c | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_c | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_c | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | fast extreme | ff | -40 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| tran | extracted_c | fast extreme | ff | -40 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_c | slow extreme | ss | 125 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_c | typical | tt | 27 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_rc | fast extreme | ff | -40 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_rc | slow extreme | ss | 125 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_rc | typical | tt | 27 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | fast extreme | ff | -40 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | slow extreme | ss | 125 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | typical | tt | 27 °C | 1234 | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
 
 ## What was not run
 
@@ -81,22 +81,22 @@ Records of this cell that no claimed row reads: op/extracted_c, op/extracted_rc,
 
 | row | kind | limit | view | worst | bench | corner | models | temp | seed | runs | commit | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A_v | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | schematic | 22.0162 dB | ac | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| A_v | binding | ≥ 20 dB | extracted_rc | 21.9475 dB | ac | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| A_v | binding | ≥ 20 dB | extracted_c | 21.9642 dB | ac | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass (reported beside) |
-| f_3dB | binding | ≥ 20 MHz (relative to the 100 kHz gain, same load, every corner) | schematic | 34.5986 MHz | ac | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| f_3dB | binding | ≥ 20 MHz | extracted_rc | 30.6987 MHz | ac | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| f_3dB | binding | ≥ 20 MHz | extracted_c | 31.9739 MHz | ac | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass (reported beside) |
-| v_n | binding | ≤ 15 nV/√Hz at 10 MHz (every corner) | schematic | 11.1506 nV/√Hz | noise | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_rc | 11.3496 nV/√Hz | noise | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_c | 11.204 nV/√Hz | noise | slow extreme | ss | 125 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass (reported beside) |
-| σ_os (partial) | binding | ≤ 3 mV (local-mismatch Monte Carlo, fixed seed, at tt (tt_mm) and the two extreme corners) | schematic | 1.38115 mV (sigma_os_V 1.10835 mV) | mc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| σ_os (partial) | binding | ≤ 3 mV | extracted_rc | 1.68291 mV (sigma_os_V 1.3505 mV) | mc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| σ_os (partial) | binding | ≤ 3 mV | extracted_c | 1.68485 mV (sigma_os_V 1.35206 mV) | mc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass (reported beside) |
-| I_slice (partial) | binding | ≤ 1.5 mA (average over whole frames, every corner) | schematic | 0.257308 mA (I_op_A 0.258336 mA) | frames | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| I_slice (partial) | binding | ≤ 1.5 mA | extracted_rc | 0.255649 mA (I_op_A 0.256852 mA) | frames | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
-| I_slice (partial) | binding | ≤ 1.5 mA | extracted_c | 0.25713 mA (I_op_A 0.258336 mA) | frames | typical | tt | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass (reported beside) |
-| area (partial) | binding | ≤ 0.02 mm² (whole slice as laid out) | layout | 0.000544405 mm² | layout | layout | - | 27 °C | - | 1 | 871c33f72ea964689bf286af2011dec3cec9a546 | pass |
+| A_v | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | schematic | 22.0162 dB | ac | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| A_v | binding | ≥ 20 dB | extracted_rc | 21.9475 dB | ac | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| A_v | binding | ≥ 20 dB | extracted_c | 21.9642 dB | ac | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass (reported beside) |
+| f_3dB | binding | ≥ 20 MHz (relative to the 100 kHz gain, same load, every corner) | schematic | 34.5986 MHz | ac | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| f_3dB | binding | ≥ 20 MHz | extracted_rc | 30.6987 MHz | ac | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| f_3dB | binding | ≥ 20 MHz | extracted_c | 31.9739 MHz | ac | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass (reported beside) |
+| v_n | binding | ≤ 15 nV/√Hz at 10 MHz (every corner) | schematic | 11.1506 nV/√Hz | noise | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_rc | 11.3496 nV/√Hz | noise | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_c | 11.204 nV/√Hz | noise | slow extreme | ss | 125 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass (reported beside) |
+| σ_os (partial) | binding | ≤ 3 mV (local-mismatch Monte Carlo, fixed seed, at tt (tt_mm) and the two extreme corners) | schematic | 1.38115 mV (sigma_os_V 1.10835 mV) | mc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| σ_os (partial) | binding | ≤ 3 mV | extracted_rc | 1.68291 mV (sigma_os_V 1.3505 mV) | mc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| σ_os (partial) | binding | ≤ 3 mV | extracted_c | 1.68485 mV (sigma_os_V 1.35206 mV) | mc | slow extreme | ss_mm | 125 °C | 20250101 | 50 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass (reported beside) |
+| I_slice (partial) | binding | ≤ 1.5 mA (average over whole frames, every corner) | schematic | 0.257308 mA (I_op_A 0.258336 mA) | frames | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| I_slice (partial) | binding | ≤ 1.5 mA | extracted_rc | 0.255649 mA (I_op_A 0.256852 mA) | frames | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
+| I_slice (partial) | binding | ≤ 1.5 mA | extracted_c | 0.25713 mA (I_op_A 0.258336 mA) | frames | typical | tt | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass (reported beside) |
+| area (partial) | binding | ≤ 0.02 mm² (whole slice as laid out) | layout | 0.000544405 mm² | layout | layout | - | 27 °C | - | 1 | 92cb71d446bfb6d5166277e8afdfc777709adf97 | pass |
 
 ## Per corner
 
@@ -125,15 +125,15 @@ The input common mode is set by the source that drives INP/INN, outside the cell
 
 | view | corner | input common mode | output common mode | output offset | commit |
 |---|---|---|---|---|---|
-| extracted_c | fast extreme | 0.9 V | 0.8641 V | -2.839e-10 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| extracted_c | slow extreme | 0.9 V | 0.8118 V | 1.084e-06 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| extracted_c | typical | 0.9 V | 0.837 V | -3.949e-10 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| extracted_rc | fast extreme | 0.9 V | 0.8643 V | 0.6024 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| extracted_rc | slow extreme | 0.9 V | 0.8125 V | 0.5574 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| extracted_rc | typical | 0.9 V | 0.8375 V | 0.5929 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| schematic | fast extreme | 0.9 V | 0.8791 V | -5.196e-10 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| schematic | slow extreme | 0.9 V | 0.8009 V | -1.923e-10 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
-| schematic | typical | 0.9 V | 0.837 V | 4.134e-10 mV | 871c33f72ea964689bf286af2011dec3cec9a546 |
+| extracted_c | fast extreme | 0.9 V | 0.8641 V | -2.839e-10 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| extracted_c | slow extreme | 0.9 V | 0.8118 V | 1.084e-06 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| extracted_c | typical | 0.9 V | 0.837 V | -3.949e-10 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| extracted_rc | fast extreme | 0.9 V | 0.8643 V | 0.6024 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| extracted_rc | slow extreme | 0.9 V | 0.8125 V | 0.5574 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| extracted_rc | typical | 0.9 V | 0.8375 V | 0.5929 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| schematic | fast extreme | 0.9 V | 0.8791 V | -5.196e-10 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| schematic | slow extreme | 0.9 V | 0.8009 V | -1.923e-10 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
+| schematic | typical | 0.9 V | 0.837 V | 4.134e-10 mV | 92cb71d446bfb6d5166277e8afdfc777709adf97 |
 
 ## Independent cross-checks
 
