@@ -10,14 +10,17 @@ SHARED_SPEC ?= ../shared/spec/channel-specification.md
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: run test setup spec views signoff publish benches datasheet unmet metgate metrecord pytest clean
+.PHONY: run test setup spec views signoff publish benches datasheet unmet model metgate metrecord pytest clean
 
 run: setup
-	$(MAKE) --no-print-directory views signoff publish benches datasheet unmet
+	$(MAKE) --no-print-directory views signoff publish benches datasheet unmet model
 
-# Python package and its test dependencies (editable, so the tests see this checkout).
+# The checkout itself is the package (PYTHONPATH); setup installs the dependencies pyproject.toml names
+# (run time and test), which takes seconds when they are present. An editable install would build a wheel
+# in an isolated environment, fetched anew on every run.
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 setup:
-	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip install --quiet --disable-pip-version-check $$($(PY) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 
 # docs/specification.md is a byte copy of the specification; a test proves it equal.
 spec:
@@ -50,6 +53,11 @@ datasheet:
 
 unmet:
 	@$(PY) -m orsum.spec.unmet --results $(BUILD)
+
+# The numpy model report (fixed seeds and counts, a few seconds): eq. 3.4 and 3.10 against Monte Carlo,
+# condition numbers, errata, plots.
+model:
+	$(PY) -m orsum.model.report --out docs/model-report.md --plots docs/model
 
 # A row once met and recorded must stay met.
 metgate:

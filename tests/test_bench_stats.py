@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from orsum.benches.stats import StatsError, chi2_cdf, chi2_quantile, sample_sigma, sigma_upper_bound
+from orsum.stats import StatsError, chi2_cdf, chi2_quantile, sample_sigma, sigma_upper_bound
 
 # Published chi-square quantiles (lower-tail probability p, degrees of freedom k).
 KNOWN = [

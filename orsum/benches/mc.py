@@ -17,7 +17,7 @@ import math
 from typing import Sequence
 
 from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
-from orsum.benches.stats import sample_sigma, sigma_upper_bound
+from orsum.stats import sample_sigma, sigma_upper_bound
 from orsum.sim.corners import SimCorner, conditions
 from orsum.sim.ngspice import run_deck
 

@@ -1,4 +1,5 @@
-"""Small statistics without scipy: the chi-square quantile and the sigma's upper confidence bound.
+"""Small statistics without scipy, shared by the benches and the model: the chi-square CDF and quantile,
+the sample sigma and its upper confidence bound.
 
 The upper bound of a sample sigma s from n runs is the upper end of the two-sided confidence interval
 at level c: s * sqrt((n - 1) / chi2_q) with q = (1 - c) / 2 the lower-tail chi-square quantile of n - 1

@@ -12,12 +12,14 @@ On a fresh machine of this kind (ngspice, Magic, Netgen, KLayout on PATH, the sk
 `$PDK_ROOT`, default `/opt/pdk`), beside `../shared`:
 
 ```
-make run     # main job: installs the package, writes views, runs sign-off and every bench, datasheets, unmet list
+make run     # main job: installs dependencies, writes views, runs sign-off and every bench, datasheets,
+             # the unmet list and the model report
 make test    # the main job, then the test suite, the met-rows gate and the unmet list (what CI runs)
 ```
 
-`.ci/run` checks the tools and calls `make test`. Both commands install what they need themselves
-(`pip install -e '.[test]'`).
+`.ci/run` checks the tools and calls `make test`. Both commands install what they need themselves: the
+Python dependencies that `pyproject.toml` names (numpy, gdstk, pytest, klayout); the checkout itself is put on
+`PYTHONPATH`.
 
 ## Other targets
 
@@ -31,6 +33,7 @@ make test    # the main job, then the test suite, the met-rows gate and the unme
 | `make unmet` | the one list of unmet rows, cells, benches, proofs and faults (`UNMET ...` lines, then a count) |
 | `make metgate` / `make metrecord` | fail if a row recorded as met is now missed / add newly met rows to the record |
 | `make spec` | copy the specification from `../shared/spec/` into `docs/specification.md` |
+| `make model` | the numpy model's report `docs/model-report.md` with its plots in `docs/model/`: eq. 3.4 recomputed by Monte Carlo for N = 7 and 15, eq. 3.10 against Monte Carlo, condition numbers, the source document's errata |
 
 ## Layout of the code
 
@@ -52,6 +55,13 @@ tests/          cases/ (inputs the project writes), fixtures/ (files from elsewh
 Committed: sources, `views/<cell>/` (SPICE, LVS-extracted SPICE, LEF), `docs/datasheets/<cell>.md`,
 `orsum/spec/built.toml` (which inventory items are built) and `orsum/spec/met_rows.json` (rows once met).
 Never committed: GDS, waveforms, extraction output, logs and run folders (all under `build/`).
+
+## The model
+
+`orsum.model` holds y = P x + d and x_hat = P^-1 y for N = 7 (x^3 + x + 1) and N = 15 (x^4 + x^3 + 1), with
+per-channel gains, offsets and averaging-capacitor weights, and the agreement check that the 7-channel
+transistor-level system will call (specification, section 5). Line powers are two-sided, |FFT(x)/L|^2 over
+whole frames. Its report, with every figure's run: `docs/model-report.md`.
 
 ## The cells
 
