@@ -54,7 +54,7 @@ def deck(setup: BenchSetup, corner: SimCorner) -> str:
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-        f"linearize i(vdd)",
+        "linearize i(vdd)",
         f"wrdata {TRAN_FILE} i(vdd)",
         ".endc",
         ".end",

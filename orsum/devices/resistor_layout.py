@@ -31,7 +31,6 @@ from dataclasses import dataclass
 
 import gdstk
 
-from orsum.devices.resistor import RES_HIGH_PO as RES_HIGH_PO_NAME
 from orsum.devices.resistor import PolyResistor
 from orsum.layout.builder import Builder
 from orsum.layout.geometry import LayoutRuleError, Rect, bbox_of, cut_positions, floor_grid, nm

@@ -132,7 +132,7 @@ def guard_ring(b: Builder, kind: str, inner: Rect, name: str, own_well: bool = F
 def _side(b: Builder, kind: str, x0: int, y0: int, length: int, name: str, own_well: bool) -> TapStrip:
     # The side strip's tap fills the whole gap (merging with the top and bottom taps), but its contacts
     # start a licon space + half the row height away, so cuts of two rows never come closer than allowed.
-    tap = b.box("tap", x0, y0, x0 + TAP_H_NM, y0 + length, f"{name}.tap.fill")
+    b.box("tap", x0, y0, x0 + TAP_H_NM, y0 + length, f"{name}.tap.fill")
     inset = nm(R.MCON_S)
     strip = tap_strip(b, kind, x0, y0 + inset, length - 2 * inset, name, vertical=True, own_well=own_well)
     return strip

@@ -30,8 +30,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from orsum.pdk.sky130 import magicrc, model_library
-from orsum.signoff.runner import (check_cell_name, check_gds, find_tool, kit_path, record, remove_old,
-                                  run_tool, tool_env, verdict_path)
+from orsum.signoff.runner import (check_cell_name, check_gds, find_tool, kit_path, magic_status, record,
+                                  remove_old, run_tool, tool_env, verdict_path)
 from orsum.signoff.spice import (Subckt, library_subckts, logical_lines, parse_subckts, spice_number,
                                  subckt_instances)
 from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
@@ -46,7 +46,6 @@ GENERIC_PARAMS = frozenset({"m"})
 # Plausible drawn sizes in micrometres; a value outside means a unit error (metres would be ~1e-6).
 SIZE_RANGE_UM = (0.01, 10000.0)
 
-_STATUS_RE = re.compile(r"^ORSUM_STATUS (\d+) (.*)$", re.M)
 _STAGE_RE = re.compile(r"^ORSUM_STAGE (\S+)$", re.M)
 _READ_ERROR_RE = re.compile(r"^Error while reading cell.*$", re.M)
 
@@ -297,22 +296,9 @@ def extract(gds: Path | str, cell: str, run_dir: Path | str, views: tuple[str, .
     run = run_tool([exe, "-dnull", "-noconsole", "-rcfile", str(rc_path), str(TCL_DIR / "extract.tcl")],
                    cwd=run_dir, env=env, log=log, hang_guard_s=hang_guard_s)
 
-    statuses = _STATUS_RE.findall(run.output)
-    status = int(statuses[-1][0]) if statuses else None
     stages = _STAGE_RE.findall(run.output)
-    if run.returncode is None:
-        terms["exit_status"] = "stopped by the hang guard"
-    elif run.crashed:
-        terms["exit_status"] = (f"magic crashed (return code {run.returncode}) in stage "
-                                f"{stages[-1] if stages else 'load'}")
-    elif status is None:
-        terms["exit_status"] = f"script ended without a status (return code {run.returncode})"
-    elif run.returncode != status:
-        terms["exit_status"] = f"return code {run.returncode} differs from script status {status}"
-    else:
-        terms["exit_status"] = status
-    if statuses:
-        messages.append(f"script: {statuses[-1][1]}")
+    status, terms["exit_status"], script_messages = magic_status(run, stages[-1] if stages else "load")
+    messages.extend(script_messages)
     read_errors = _READ_ERROR_RE.findall(run.output)
     terms["gds_read_clean"] = not read_errors and status != 3
     messages.extend(read_errors[:5])

@@ -22,8 +22,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from orsum.pdk.sky130 import magicrc
-from orsum.signoff.runner import (check_cell_name, check_gds, find_tool, kit_path, record, remove_old,
-                                  run_tool, tool_env, verdict_path)
+from orsum.signoff.runner import (check_cell_name, check_gds, find_tool, kit_path, magic_status, record,
+                                  remove_old, run_tool, tool_env, verdict_path)
 from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
 
 TOOL = "magic-drc"
@@ -33,7 +33,6 @@ TCL_DIR = Path(__file__).resolve().parent / "tcl"
 STATUS_TEXT = {0: "clean", 1: "violations", 2: "no GDS file", 3: "gds read failed", 4: "cell not found",
                5: "cell empty", 6: "style not drc(full)", 7: "output missing", 9: "Tcl error"}
 
-_STATUS_RE = re.compile(r"^ORSUM_STATUS (\d+) (.*)$", re.M)
 _READ_ERROR_RE = re.compile(r"^Error while reading cell.*$", re.M)
 
 
@@ -126,20 +125,8 @@ def run_magic_drc(gds: Path | str, cell: str, run_dir: Path | str, always_run: b
     run = run_tool([exe, "-dnull", "-noconsole", "-rcfile", str(rc_path), str(TCL_DIR / "drc.tcl")],
                    cwd=run_dir, env=env, log=log, hang_guard_s=hang_guard_s)
 
-    statuses = _STATUS_RE.findall(run.output)
-    status = int(statuses[-1][0]) if statuses else None
-    if run.returncode is None:
-        terms["exit_status"] = "stopped by the hang guard"
-    elif run.crashed:
-        terms["exit_status"] = f"magic crashed (return code {run.returncode})"
-    elif status is None:
-        terms["exit_status"] = f"script ended without a status (return code {run.returncode})"
-    elif run.returncode != status:
-        terms["exit_status"] = f"return code {run.returncode} differs from script status {status}"
-    else:
-        terms["exit_status"] = status
-    if statuses:
-        messages.append(f"script: {statuses[-1][1]}")
+    status, terms["exit_status"], script_messages = magic_status(run)
+    messages.extend(script_messages)
     if status not in (None, 0, 1):
         messages.append(f"script status {status}: {STATUS_TEXT.get(status, 'unknown')}")
 

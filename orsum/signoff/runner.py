@@ -15,6 +15,7 @@ by both DRC tools).
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -23,7 +24,7 @@ from pathlib import Path
 import gdstk
 
 from orsum.pdk.sky130 import KitError, pdk_root
-from orsum.signoff.verdict import OK, SignoffError, Verdict
+from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
 
 
 @dataclass(frozen=True)
@@ -125,3 +126,28 @@ def record(verdict: Verdict, run_dir: Path) -> Verdict:
     """Write the verdict as JSON beside the tool's report (a sign-off record), then return it."""
     verdict.write(verdict_path(run_dir, verdict.tool, verdict.cell))
     return verdict
+
+
+_MAGIC_STATUS_RE = re.compile(r"^ORSUM_STATUS (\d+) (.*)$", re.M)
+
+
+def magic_status(run: ToolRun, stage: str | None = None) -> tuple[int | None, Term, list[str]]:
+    """The status our Magic scripts print (`ORSUM_STATUS n text`, last one wins) and the exit_status term.
+
+    Magic exits 0 even when a script fails (tool facts), so the script states its own status and exits
+    with it; a crash, a missing status or a return code that differs from it fails the term."""
+    statuses = _MAGIC_STATUS_RE.findall(run.output)
+    status = int(statuses[-1][0]) if statuses else None
+    where = f" in stage {stage}" if stage else ""
+    if run.returncode is None:
+        term: Term = "stopped by the hang guard"
+    elif run.crashed:
+        term = f"magic crashed (return code {run.returncode}){where}"
+    elif status is None:
+        term = f"script ended without a status (return code {run.returncode})"
+    elif run.returncode != status:
+        term = f"return code {run.returncode} differs from script status {status}"
+    else:
+        term = status
+    messages = [f"script: {statuses[-1][1]}"] if statuses else []
+    return status, term, messages
