@@ -30,8 +30,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from orsum.pdk.sky130 import magicrc, model_library
-from orsum.signoff.runner import (check_cell_name, check_gds, find_tool, kit_path, magic_status, record,
-                                  remove_old, run_tool, tool_env, verdict_path)
+from orsum.signoff.runner import (check_cell_name, find_tool, gds_input_terms, kit_path, locate_tool,
+                                  magic_status, record, remove_old, run_tool, tool_env, verdict_path)
 from orsum.signoff.spice import (Subckt, library_subckts, logical_lines, parse_subckts, spice_number,
                                  subckt_instances)
 from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
@@ -277,13 +277,8 @@ def extract(gds: Path | str, cell: str, run_dir: Path | str, views: tuple[str, .
         verdict = record(Verdict.build(TOOL, cell, terms, messages, log), run_dir)
         return Extraction(cell=cell, ports=ports, netlists=dict(outs), verdict=verdict)
 
-    exe = find_tool("magic")
-    terms["tool_found"] = exe is not None
-    if exe is None:
-        messages.append("magic not found on PATH")
-    rc_path, terms["kit"] = kit_path(magicrc)
-    terms["input_gds"], terms["cell_in_gds"] = check_gds(gds, cell)
-    input_ok = terms["input_gds"] == OK and terms["cell_in_gds"] == OK
+    exe, rc_path = locate_tool("magic", magicrc, terms, messages)
+    input_ok = gds_input_terms(gds, cell, terms)
     if exe is None or rc_path is None or not (input_ok or always_run):
         for v in views:
             terms[f"{v}_netlist"] = "not run"

@@ -25,9 +25,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from orsum.pdk.sky130 import klayout_drc_deck
-from orsum.signoff.runner import (check_cell_name, check_gds, find_tool, kit_path, record, remove_old,
-                                  run_tool, tool_env, verdict_path)
-from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
+from orsum.signoff.runner import (check_cell_name, gds_input_terms, locate_tool, record, remove_old, run_tool,
+                                  tool_env, verdict_path)
+from orsum.signoff.verdict import SignoffError, Term, Verdict
 
 TOOL = "klayout-drc"
 
@@ -151,13 +151,8 @@ def run_klayout_drc(gds: Path | str, cell: str, run_dir: Path | str, threads: in
 
     terms: dict[str, Term] = {}
     messages: list[str] = []
-    exe = find_tool("klayout")
-    terms["tool_found"] = exe is not None
-    if exe is None:
-        messages.append("klayout not found on PATH")
-    deck, terms["kit"] = kit_path(klayout_drc_deck)
-    terms["input_gds"], terms["cell_in_gds"] = check_gds(gds, cell)
-    input_ok = terms["input_gds"] == OK and terms["cell_in_gds"] == OK
+    exe, deck = locate_tool("klayout", klayout_drc_deck, terms, messages)
+    input_ok = gds_input_terms(gds, cell, terms)
     if exe is None or deck is None or not (input_ok or always_run):
         terms["violations"] = "not run"
         return record(Verdict.build(TOOL, cell, terms, messages, report), run_dir)

@@ -33,8 +33,8 @@ import re
 from pathlib import Path
 
 from orsum.pdk.sky130 import netgen_setup
-from orsum.signoff.runner import (check_cell_name, find_tool, kit_path, record, remove_old, run_tool,
-                                  tool_env, verdict_path)
+from orsum.signoff.runner import (check_cell_name, locate_tool, record, remove_old, run_tool, tool_env,
+                                  verdict_path)
 from orsum.signoff.spice import subckt_ports
 from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
 
@@ -186,11 +186,7 @@ def run_lvs(layout: Path | str, schematic: Path | str, cell: str, run_dir: Path 
 
     terms: dict[str, Term] = {}
     messages: list[str] = []
-    exe = find_tool("netgen")
-    terms["tool_found"] = exe is not None
-    if exe is None:
-        messages.append("netgen not found on PATH")
-    setup, terms["kit"] = kit_path(netgen_setup)
+    exe, setup = locate_tool("netgen", netgen_setup, terms, messages)
     terms["layout_netlist"], lay_ports = _ports_term(layout, cell)
     terms["schematic_netlist"], sch_ports = _ports_term(schematic, schematic_cell)
     if layout == schematic:

@@ -22,9 +22,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from orsum.pdk.sky130 import magicrc
-from orsum.signoff.runner import (check_cell_name, check_gds, find_tool, kit_path, magic_status, record,
+from orsum.signoff.runner import (check_cell_name, gds_input_terms, locate_tool, magic_status, record,
                                   remove_old, run_tool, tool_env, verdict_path)
-from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
+from orsum.signoff.verdict import SignoffError, Term, Verdict
 
 TOOL = "magic-drc"
 TCL_DIR = Path(__file__).resolve().parent / "tcl"
@@ -109,13 +109,8 @@ def run_magic_drc(gds: Path | str, cell: str, run_dir: Path | str, always_run: b
     def done() -> Verdict:
         return record(Verdict.build(TOOL, cell, terms, messages, report), run_dir)
 
-    exe = find_tool("magic")
-    terms["tool_found"] = exe is not None
-    rc_path, terms["kit"] = kit_path(magicrc)
-    if exe is None:
-        messages.append("magic not found on PATH")
-    terms["input_gds"], terms["cell_in_gds"] = check_gds(gds, cell)
-    input_ok = terms["input_gds"] == OK and terms["cell_in_gds"] == OK
+    exe, rc_path = locate_tool("magic", magicrc, terms, messages)
+    input_ok = gds_input_terms(gds, cell, terms)
     if exe is None or rc_path is None or not (input_ok or always_run):
         terms["boxes"] = "not run"
         return done()

@@ -83,6 +83,22 @@ def kit_path(getter) -> tuple[Path | None, str]:
         return None, f"kit: {exc}"
 
 
+def locate_tool(name: str, kit_getter, terms: dict, messages: list[str]) -> tuple[str | None, Path | None]:
+    """The tool on PATH and the kit file it needs, each recorded as a term (a missing one fails it)."""
+    exe = find_tool(name)
+    terms["tool_found"] = exe is not None
+    if exe is None:
+        messages.append(f"{name} not found on PATH")
+    path, terms["kit"] = kit_path(kit_getter)
+    return exe, path
+
+
+def gds_input_terms(gds: Path, cell: str, terms: dict) -> bool:
+    """Record the GDS pre-check (file readable, cell present with shapes); True when both pass."""
+    terms["input_gds"], terms["cell_in_gds"] = check_gds(gds, cell)
+    return terms["input_gds"] == OK and terms["cell_in_gds"] == OK
+
+
 def check_cell_name(cell: str) -> None:
     # Cell names go into Tcl, SPICE and command lines: keep to the characters every tool reads plainly.
     if not cell or not all(c.isalnum() or c in "_-" for c in cell):
