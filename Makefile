@@ -1,25 +1,55 @@
-# Orsum PRBS receiver channel: views, benches, sign-off, datasheet and the unmet list.
-# The two commands of the README: `make run` (main job) and `make test` (tests; runs the main job first).
+# Orsum PRBS receiver channel: views, benches, sign-off, datasheets and the unmet list.
+# The two commands of the README: `make run` (main job) and `make test` (runs the main job, then the tests).
+# Everything they write goes to build/; the committed copies (views/, docs/datasheets/, docs/model-report.md
+# and its plots) are refreshed only by `make publish`, so a run leaves `git status` clean.
 
-PY       ?= python3
-CELL     ?= spine
-CELLS    ?= spine
-JOBS     ?= 2
-BUILD    := build
+PY        ?= python3
+ALL_CELLS := spine
+CELL      ?=
+CELLS     ?= $(if $(CELL),$(CELL),$(ALL_CELLS))
+JOBS      ?= $(shell nproc 2>/dev/null || echo 2)
+BUILD     := build
+REPORTS   := $(BUILD)/docs
 SHARED_SPEC ?= ../shared/spec/channel-specification.md
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: run test setup spec views signoff publish benches datasheet unmet model metgate metrecord pytest clean
+RESULTS   = $(foreach c,$(CELLS),--results $(BUILD)/$(c)/results)
+TIME_LOG := $(BUILD)/stage-times.txt
 
-run: setup
-	$(MAKE) --no-print-directory views signoff publish benches datasheet unmet model
+.PHONY: run test setup spec views signoff benches datasheet unmet model metgate metrecord publish pytest clean
+
+# One stage: run the target, append its wall time to $(TIME_LOG); a failed stage says so and stops.
+define stage
+	@mkdir -p $(BUILD); s=$$(date +%s); \
+	$(MAKE) --no-print-directory $(1) || { echo "== stage $(1) FAILED after $$(( $$(date +%s) - s )) s =="; exit 1; }; \
+	echo "$(1) $$(( $$(date +%s) - s )) s" >> $(TIME_LOG)
+endef
+
+run:
+	@mkdir -p $(BUILD); rm -f $(TIME_LOG)
+	$(call stage,setup)
+	$(call stage,views)
+	$(call stage,signoff)
+	$(call stage,benches)
+	$(call stage,datasheet)
+	$(call stage,unmet)
+	$(call stage,model)
+	@echo "== stage wall times (s, JOBS=$(JOBS)) =="; cat $(TIME_LOG)
+
+test: run
+	$(call stage,pytest)
+	$(call stage,metgate)
+	@echo "== unmet list =="
+	@$(MAKE) --no-print-directory unmet
+	@echo "== stage wall times (s, JOBS=$(JOBS)) =="; cat $(TIME_LOG)
 
 # The checkout itself is the package (PYTHONPATH); setup installs the dependencies pyproject.toml names
 # (run time and test), which takes seconds when they are present. An editable install would build a wheel
 # in an isolated environment, fetched anew on every run.
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 setup:
+	$(PY) -c "import sys; sys.exit(0 if sys.version_info >= (3, 11) else 'Python 3.11 or newer is needed (tomllib)')"
 	$(PY) -m pip install --quiet --disable-pip-version-check $$($(PY) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 
 # docs/specification.md is a byte copy of the specification; a test proves it equal.
@@ -32,14 +62,9 @@ views:
 signoff:
 	@for c in $(CELLS); do $(PY) -m orsum.signoff.flow --cell $$c --build $(BUILD)/$$c --threads $(JOBS) || exit 1; done
 
-# The small views that are committed (schematic and LVS-extracted SPICE, LEF); a test holds them equal to
-# what the generator and the extraction write, so a stale committed view fails CI.
-publish:
-	@for c in $(CELLS); do mkdir -p views/$$c && \
-	  cp $(BUILD)/$$c/$$c.spice $(BUILD)/$$c/$$c.lvs.spice $(BUILD)/$$c/$$c.lef views/$$c/ || exit 1; done
-
 # Every bench at every corner on the schematic and on both extractions (R+C gates, C-only beside it); each
-# (view, corner) is one task, JOBS at once, the costly R+C tasks first.
+# (view, corner) is one task, JOBS at once, the costly R+C tasks first. The suite refuses an extraction
+# that the last sign-off did not pass or that belongs to other views.
 benches:
 	@for c in $(CELLS); do \
 	  $(PY) -m orsum.benches.suite --cell $$c --out $(BUILD)/$$c/results --jobs $(JOBS) \
@@ -49,30 +74,34 @@ benches:
 	done
 
 datasheet:
-	$(PY) -m orsum.spec.datasheet --results $(BUILD) --out docs/datasheets
+	$(PY) -m orsum.spec.datasheet $(RESULTS) $(foreach c,$(CELLS),--cell $(c)) --out $(REPORTS)/datasheets
 
 unmet:
-	@$(PY) -m orsum.spec.unmet --results $(BUILD)
+	@$(PY) -m orsum.spec.unmet $(RESULTS)
 
-# The numpy model report (fixed seeds and counts, a few seconds): eq. 3.4 and 3.10 against Monte Carlo,
-# condition numbers, errata, plots.
+# The numpy model report (fixed seeds and counts): eq. 3.4 and 3.10 against Monte Carlo, condition numbers,
+# errata, the agreement check's detection score, plots.
 model:
-	$(PY) -m orsum.model.report --out docs/model-report.md --plots docs/model
+	$(PY) -m orsum.model.report --out $(REPORTS)/model-report.md --plots $(REPORTS)/model
 
 # A row once met and recorded must stay met.
 metgate:
-	$(PY) -m orsum.spec.metrecord check --results $(BUILD)
+	$(PY) -m orsum.spec.metrecord check $(RESULTS)
 
 metrecord:
-	$(PY) -m orsum.spec.metrecord update --results $(BUILD)
+	$(PY) -m orsum.spec.metrecord update $(RESULTS)
+
+# Explicit only: copy what the last `make run` wrote into the committed copies (schematic SPICE and LEF per
+# cell, datasheets, the model report and its plots). A test holds the committed copies equal to the build's.
+publish:
+	@for c in $(CELLS); do mkdir -p views/$$c && \
+	  cp $(BUILD)/$$c/$$c.spice $(BUILD)/$$c/$$c.lef views/$$c/ && \
+	  cp $(REPORTS)/datasheets/$$c.md docs/datasheets/ || exit 1; done
+	cp $(REPORTS)/model-report.md docs/model-report.md
+	mkdir -p docs/model && cp $(REPORTS)/model/*.png docs/model/
 
 pytest:
 	$(PY) -m pytest -q -p no:cacheprovider tests
-
-test: run
-	$(MAKE) --no-print-directory pytest metgate
-	@echo "== unmet list =="
-	@$(MAKE) --no-print-directory unmet
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,10 @@
 """Small statistics without scipy, shared by the benches and the model: the chi-square CDF and quantile,
 the sample sigma and its upper confidence bound.
 
-The upper bound of a sample sigma s from n runs is the upper end of the two-sided confidence interval
-at level c: s * sqrt((n - 1) / chi2_q) with q = (1 - c) / 2 the lower-tail chi-square quantile of n - 1
-degrees of freedom (for c = 0.95, q = 0.025).
+The upper bound of a sample sigma s from n runs at level c is s * sqrt((n - 1) / chi2_q), chi2_q the
+lower-tail chi-square quantile of n - 1 degrees of freedom at q: q = (1 - c) / 2 for the upper end of the
+two-sided interval (c = 0.95: q = 0.025), q = 1 - c for the one-sided bound (c = 0.95: q = 0.05). The
+two-sided end is the larger of the two.
 """
 from __future__ import annotations
 
@@ -81,13 +82,14 @@ def chi2_quantile(p: float, dof: int) -> float:
     return 0.5 * (lo + hi)
 
 
-def sigma_upper_bound(sigma: float, n: int, confidence: float = 0.95) -> float:
-    """Upper end of the two-sided `confidence` interval of a normal sigma estimated from n samples."""
+def sigma_upper_bound(sigma: float, n: int, confidence: float = 0.95, two_sided: bool = True) -> float:
+    """Upper confidence bound of a normal sigma estimated from n samples: the upper end of the two-sided
+    `confidence` interval, or (two_sided=False) the one-sided bound at `confidence`."""
     if n < 2:
         raise StatsError(f"a sample sigma needs at least 2 runs, got {n}")
     if not 0.0 < confidence < 1.0:
         raise StatsError(f"confidence must be in (0, 1), got {confidence}")
-    q = (1.0 - confidence) / 2.0
+    q = (1.0 - confidence) / 2.0 if two_sided else 1.0 - confidence
     return sigma * math.sqrt((n - 1) / chi2_quantile(q, n - 1))
 
 

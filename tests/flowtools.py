@@ -280,3 +280,14 @@ def assert_tolerance_case(result: Verdict, ok: bool) -> None:
     assert result.passed == ok, lvs_report(result)
     if not ok:
         assert result.failed_terms() == ["properties"], lvs_report(result)
+
+
+# --- Stand-in tools ----------------------------------------------------------------------------------
+def stand_in_tool(folder: Path, name: str, script: str) -> Path:
+    """An executable shell script `folder/name` (put folder first on PATH to use it in place of a tool)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return path

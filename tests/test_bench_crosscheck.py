@@ -54,6 +54,7 @@ def test_tolerances_catch_a_factor_two():
 # ------------------------------------------------------------------------------ tran.checks on records
 def _rec(bench: str, figures: dict) -> BenchResult:
     run = Run(bench=bench, corner="typical", models="tt", temp_c=27.0, vdd=1.8, view="schematic", seed=None,
+              library="libs.tech/combined/sky130.lib.spice",
               runs=1, commit="test")
     return BenchResult(cell="spine", run=run, figures=figures)
 

@@ -12,6 +12,7 @@ import pytest
 from orsum.benches import ac, mc, noise, op, tran
 from orsum.benches.common import BenchError, BenchSetup, check_netlist, fixture
 from orsum.benches.suite import SuiteOptions, main, run_suite
+from orsum.pdk.sky130 import BESIDE_LIBRARY, JUDGED_LIBRARY
 from orsum.sim.corners import corner
 from orsum.sim.ngspice import SimError
 from orsum.sim.results import BenchResult, ResultError
@@ -26,7 +27,7 @@ FIGURES = {
     "op": ("I_supply_A", "V_outp_V", "V_outn_V", "V_out_cm_V", "V_out_diff_V", "V_in_cm_V"),
     "ac": ("A_v_dB", "f_3dB_Hz", "A_v_re", "A_v_im", "A_v_phase_deg", "A_v_peak_dB"),
     "noise": ("v_n_V_per_rtHz", "v_n_out_V_per_rtHz", "A_v_noise_Hz"),
-    "mc": ("sigma_os_V", "sigma_os_upper95_V", "mean_os_V", "max_abs_os_V", "A_v_mc_mean", "runs"),
+    "mc": ("sigma_os_V", "sigma_os_upper95_V", "sigma_os_upper95_1s_V", "mean_os_V", "max_abs_os_V", "A_v_mc_mean", "runs"),
     "frames": ("I_frames_A", "I_op_A", "xcheck_failures"),
     "tran": ("A_v_tran_dB", "A_v_tran_re", "I_tran_A", "v_n_tran_V_per_rtHz", "v_n_out_tran_V_per_rtHz",
              "A_v_ac_dB", "I_op_A", "v_n_noise_V_per_rtHz", "xcheck_failures"),
@@ -49,15 +50,21 @@ def typical_suite(tmp_path_factory):
 @pytest.mark.flow
 def test_every_bench_writes_every_figure_at_typical(typical_suite):
     s, outs = typical_suite
-    assert list(outs) == ["op", "frames", "ac", "noise", "mc", "tran"]
+    assert list(outs) == ["op", "frames", "ac", "noise", "mc", "mc_beside", "tran"]
     for bench, keys in FIGURES.items():
         rec = BenchResult.read(s.result_path(bench, corner("typical")))
         rec.require(*keys)
         assert rec.cell == "spine" and rec.run.view == "schematic" and rec.run.corner == "typical"
         assert rec.run.models == ("tt_mm" if bench == "mc" else "tt") and rec.run.temp_c == 27.0
-        assert rec.run.vdd == 1.8
-        assert "placeholder" in rec.units["notes"]
+        assert rec.run.vdd == 1.8 and rec.run.library == JUDGED_LIBRARY
+        assert "placeholder" in rec.units["load"] and rec.units["notes"]
         assert s.result_path(bench, corner("typical")).name.endswith("result.json")
+    # the offset Monte Carlo once more on the micro-binned library, beside the judged one (section 4)
+    beside = outs["mc_beside"].result
+    assert beside.run.bench == "mc" and beside.run.library == BESIDE_LIBRARY and beside.run.models == "tt_mm"
+    assert outs["mc_beside"].path.name == "mc-typical-ngspice.result.json"
+    beside.require(*FIGURES["mc"])
+    assert beside.figures["sigma_os_V"] != outs["mc"].result.figures["sigma_os_V"]
 
 
 @pytest.mark.flow
@@ -154,7 +161,7 @@ def test_missing_netlist_or_cell_raises(tmp_path):
         check_netlist(setup_for(tmp_path, tmp_path / "absent.spice"))
     other = tmp_path / "other.spice"
     other.write_text(PROVISIONAL.read_text().replace(".subckt spine", ".subckt other", 1))
-    with pytest.raises(BenchError, match="0 definitions"):
+    with pytest.raises(BenchError, match="no definition of .subckt spine"):
         check_netlist(setup_for(tmp_path, other))
     with pytest.raises(BenchError, match="unknown view"):
         setup_for(tmp_path, view="nokit")
@@ -267,3 +274,13 @@ def test_tran_noise_is_reproducible(typical_suite, tmp_path):
     again = tran.run(setup_for(tmp_path), c, refs=refs, seed=tran.DEFAULT_SEED)
     keys = ("A_v_tran_dB", "I_tran_A", "v_n_tran_V_per_rtHz")
     assert {k: again.result.figures[k] for k in keys} == {k: outs["tran"].result.figures[k] for k in keys}
+
+
+def test_input_common_mode_has_one_definition(tmp_path):
+    from orsum.cells.registry import input_common_mode_V
+    from orsum.cells.spine import INPUT_COMMON_MODE_V, SpineCell
+    assert setup_for(tmp_path).input_cm_V == input_common_mode_V("spine") == SpineCell().input_common_mode_V \
+        == INPUT_COMMON_MODE_V
+    assert f"input common mode {INPUT_COMMON_MODE_V} V" in SpineCell().spice()
+    with pytest.raises(BenchError, match="no input common mode for cell 'nokit'"):
+        BenchSetup(netlist=PROVISIONAL, cell="nokit", ports=PORTS, out_dir=tmp_path)

@@ -14,8 +14,13 @@ F5 (undersized averaging capacitor, caught by the agreement check) needs the 7-c
 the unmet list until it exists.
 
 D1 and D2 leave the layout untouched, so their specification check takes the extracted and layout records
-of the main build (`make run` writes them before the tests), after proving the copy's extracted netlists
-equal the main build's byte for byte. A missing main build fails these tests; nothing is skipped.
+of the main build (`make run` writes them before the tests), after showing that the copy's GDS holds the
+main build's shapes and labels and that its LVS-extracted netlist equals the main build's byte for byte.
+The parasitic netlists are not compared (Magic writes them in a different order on every run). The copy's
+own schematic is simulated with the benches that feed the specification's rows (op, frames, ac, noise,
+mc), the cheapest run that still lets the whole check pass; the transient cross-checks (tran) and the
+micro-binned Monte Carlo (mc_beside) judge no row and are left out. A missing main build fails these
+tests; nothing is skipped.
 """
 from __future__ import annotations
 
@@ -31,7 +36,7 @@ import gdstk
 import pytest
 
 from orsum.sim.results import BenchResult
-from orsum.spec.check import check_cell, load_results
+from orsum.spec.check import CELL_ROWS, ROW_FIGURES, check_cell, load_results
 from orsum.spec.specification import load_specification
 
 REPO = Path(__file__).resolve().parents[1]
@@ -39,6 +44,7 @@ FAULTS = REPO / "tests" / "faults"
 MAIN_BUILD = REPO / "build" / "spine"
 CELL = "spine"
 CI_JOBS = "2"
+ROW_BENCHES = "op,frames,ac,noise,mc"      # the benches whose figures the specification's rows read
 
 
 def patch(name: str) -> Path:
@@ -174,6 +180,8 @@ def main_records(views: tuple[str, ...]) -> list[BenchResult]:
 @pytest.mark.parametrize("name,failed_term", [("D1_width_past_lvs_tolerance.patch", "properties"),
                                               ("D2_ports_swapped.patch", "port_order")])
 def test_d1_d2_fail_lvs_alone(tmp_path, name, failed_term):
+    claimed = {ROW_FIGURES[r].bench for r in CELL_ROWS[CELL].rows} - {"layout"}
+    assert claimed <= set(ROW_BENCHES.split(",")), "a row's bench is missing from the faults' bench run"
     c = make_copy(tmp_path, patch(name))
     c.views()
     # The patch is on the schematic view: the copy's generated schematic is replaced by the patched one.
@@ -186,7 +194,7 @@ def test_d1_d2_fail_lvs_alone(tmp_path, name, failed_term):
     # the parasitic netlists themselves are not compared.)
     assert gds_shapes(c.build / f"{CELL}.gds") == gds_shapes(MAIN_BUILD / f"{CELL}.gds")
     assert (c.build / f"{CELL}.lvs.spice").read_text() == (MAIN_BUILD / f"{CELL}.lvs.spice").read_text()
-    proc = c.benches(c.build / f"{CELL}.spice")
+    proc = c.benches(c.build / f"{CELL}.spice", benches=ROW_BENCHES)
     assert proc.returncode == 0, f"benches failed on {name}:\n{proc.stderr[-3000:]}"
     records = load_results([c.build / "results" / "schematic"]) + main_records(("extracted_rc", "extracted_c", "layout"))
     spec = load_specification(c.root / "docs" / "specification.md")

@@ -32,7 +32,7 @@ def test_benches_run_at_every_corner_of_the_specification():
     assert got == [(c.name, c.models, c.models + "_mm", c.temp_c, c.vdd_V) for c in spec.corners]
     assert got == [("typical", "tt", "tt_mm", 27.0, 1.8), ("slow extreme", "ss", "ss_mm", 125.0, 1.8),
                    ("fast extreme", "ff", "ff_mm", -40.0, 1.8)]
-    assert ORDER == ("op", "frames", "ac", "noise", "mc", "tran")
+    assert ORDER == ("op", "frames", "ac", "noise", "mc", "mc_beside", "tran")
 
 
 def test_bench_conditions_equal_the_specification():

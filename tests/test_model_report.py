@@ -126,3 +126,71 @@ def test_git_run_marks_only_source_changes_dirty(tmp_path):
     (repo / "orsum" / "b.py").unlink()
     (repo / "orsum" / "a.py").write_text("x = 2\n")          # a changed source
     assert report.git_run(repo) == clean + "+dirty"
+
+
+# ------------------------------------------------------------------------------------------ edition-2 sections
+NEGATIVE_ZERO = re.compile(r"(?<![\w.])-0(?:\.0+)?(?:[eE][+-]?\d+)?(?![\d.])")
+
+
+@pytest.mark.parametrize("value,spec,text", [(-0.0, ".2f", "0.00"), (-0.001, ".2f", "0.00"), (-0.001, "+.2f", "+0.00"),
+                                             (-0.0, "g", "0"), (-0.0, "7.2f", "   0.00"), (-0.0, ".1e", "0.0e+00"),
+                                             (-0.006, ".2f", "-0.01"), (-1e-17, "g", "-1e-17"), (0.0, "+.2f", "+0.00"),
+                                             (-10.0, ".0f", "-10"), (-0.4, ".0f", "0")])
+def test_fmt_prints_no_negative_zero(value, spec, text):
+    from orsum.model.numfmt import fmt
+    assert fmt(value, spec) == text
+
+
+def test_report_prints_no_negative_zero(written):
+    text = written[1][2].read_text()
+    assert "| N = 15, P = S/N: distinct entries of the inverse | -1.875, 0 |" in text
+    assert NEGATIVE_ZERO.search("a -0 b") and NEGATIVE_ZERO.search("| -0.00 |") and not NEGATIVE_ZERO.search("x-0.5")
+    assert not NEGATIVE_ZERO.search(text), NEGATIVE_ZERO.search(text)
+
+
+def test_report_names_no_machine_path_or_reference_file(written):
+    base, (_, _, md) = written
+    text = md.read_text()
+    assert str(base) not in text and str(REPO) not in text
+    assert not re.search(r"(^|[\s(`'\"|])/[A-Za-z]", text, re.M)             # no absolute path
+    assert not re.search(r"\.(txt|pdf|tex)\b", text)                            # no reference file name
+    assert "dissertation-" not in text and "references" not in text.lower()
+
+
+def test_lfsr_direction_section(written):
+    text = written[1][2].read_text()
+    sec = text.split("## LFSR direction\n", 1)[1].split("\n## ", 1)[0]
+    assert "| 7 | x^3 + x + 1 | x1 xor x3 | 0011101 | x^3 + x^2 + 1 | 1011100 | x^3 + x + 1 | 7 / 7 (maximal) |" in sec
+    assert "| 15 | x^4 + x^3 + 1 | x3 xor x4 | 000100110101111 | x^4 + x + 1 |" in sec
+    assert "is 1110010: its bits obey x^3 + x + 1" in sec and "the time reverse of the project's sequence" in sec
+    assert "The project uses the eq. A.3 reading" in sec and "must therefore emit exactly the model's sequence" in sec
+
+
+def test_proof_tone_and_detection_score_sections(written):
+    from orsum.model import detection as det
+    text = written[1][2].read_text()
+    tone_sec = text.split("## Proof tone\n", 1)[1].split("\n## ", 1)[0]
+    assert "bin 17 of a 16-frame record" in tone_sec and "21.25 MHz" in tone_sec and "amplitude 30 mV" in tone_sec
+    assert "| 17 | 0.1518 | 21.25 | 0.447 | chosen |" in tone_sec and "planner's pick |" in tone_sec
+    for corner in ("tt", "ss", "ff"):
+        assert re.search(rf"^\| {corner} \|.*\| yes \|$", tone_sec, re.M)
+    assert "will be redesigned" in tone_sec and "will bound the tone" in tone_sec
+    assert re.search(r"^\| proof tone \| ff \| 30\.0 \| 5\.0 \| 40 \| \d+\.\d\d \| \d+ \|$", tone_sec, re.M)
+    score = det.detection_score()
+    sec = text.split("## Agreement check: detection score\n", 1)[1].split("\n## ", 1)[0]
+    f = score.fault_free
+    assert (f"| no fault | {f.cases} | {f.passed} | {f.caught} | {f.undecided} | false alarms: {f.failed} |") in sec
+    for t in score.faults:
+        assert (f"| capacitor at {100 * t.fraction:g} % | {t.cases} | {t.passed} | {t.caught} | {t.undecided} | "
+                f"missed: {t.missed} |") in sec
+    assert [t.fraction for t in score.faults] == [0.5, 0.7] and f.cases == 40
+    assert "A score, printed, not a gate." in sec
+
+
+def test_smallest_passing_amplitude_whatever_the_order():
+    from orsum.model.detection import Tally
+    rows = ((0.2, Tally(None, 40, 0, 0)), (0.05, Tally(None, 38, 0, 2)), (0.03, Tally(None, 8, 0, 32)),
+            (0.1, Tally(None, 39, 0, 1)))
+    assert report.smallest_passing(rows) == report.smallest_passing(rows[::-1]) == 0.05
+    assert report.smallest_passing(((0.03, Tally(None, 37, 0, 3)),)) is None        # 92.5 %: just short
+    assert report.smallest_passing(((0.03, Tally(None, 38, 0, 2)),)) == 0.03        # 95 %: just enough

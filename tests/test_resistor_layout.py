@@ -270,7 +270,8 @@ def test_extraction_after_drc_full_drops_the_resistor(tmp_path):
 
 @pytest.mark.flow
 def test_missing_inputs_fail(tmp_path):
-    # The batch runners of tests/flowtools.py (the wrappers' own gates are tested in test_signoff_*).
+    # The batch runners of tests/flowtools.py fail on a missing GDS (the sign-off wrappers' gates have tests
+    # of their own in test_signoff_*, which do not cover these runners).
     absent = tmp_path / "absent.gds"
     run = run_magic(("drc",), absent, ["x"], tmp_path / "absent")
     assert run.status == 2 and run.returncode == 2 and not run.ok, run.output[-2000:]

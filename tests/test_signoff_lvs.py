@@ -83,6 +83,36 @@ def test_property_just_inside_tolerance_passes(verdicts, case):
     assert v.passed, (v.terms, v.messages)
 
 
+# Netgen takes the W/L tolerance relative to the mean of the two values, |a - b| / ((a + b) / 2) <= 0.01,
+# measured with Netgen 1.5.321 and the kit setup: against a schematic W = 4, 3.96019 fails and 3.96020
+# passes, 4.04020 passes and 4.04021 fails, so the limits are 7.96/2.01 = 3.960199 and 8.04/1.99 = 4.040201
+# (1 % of the nominal alone would put both at 3.96 and 4.04: then 3.960 would pass, not fail).
+W4_PAST = ["w4_below_past", "w4_edge_below_past", "w4_edge_above_past"]
+W4_INSIDE = ["w4_below_inside", "w4_above_inside", "w4_edge_below_inside", "w4_edge_above_inside"]
+
+
+@pytest.mark.parametrize("case", W4_PAST)
+def test_w4_just_past_tolerance_fails_alone(verdicts, case):
+    only_failed(verdicts[case], "properties")
+
+
+@pytest.mark.parametrize("case", W4_INSIDE)
+def test_w4_just_inside_tolerance_passes(verdicts, case):
+    v = verdicts[case]
+    assert v.passed, (v.terms, v.messages)
+
+
+@pytest.mark.parametrize("case,ok", [("w4_below_past", False), ("w4_edge_above_past", False),
+                                     ("w4_below_inside", True), ("w4_above_inside", True)])
+def test_w4_tolerance_is_the_same_with_sides_swapped(run_dir, case, ok):
+    # The mean does not change when layout and schematic change places: neither does the verdict.
+    v = run_lvs(SCH, CASES / f"buf_lay_{case}.spice", "buf", run_dir / f"swap_{case}")
+    if ok:
+        assert v.passed, (v.terms, v.messages)
+    else:
+        only_failed(v, "properties")
+
+
 @pytest.mark.parametrize("case", ["w_past", "device_missing"])
 def test_failure_does_not_depend_on_which_side_is_layout(run_dir, case):
     # Unequal inputs in the other order: the schematic as layout and the changed netlist as schematic.

@@ -1,19 +1,23 @@
-"""A tool that is missing, crashes or says nothing must fail its wrapper; the Verdict and SPICE reading
-rules hold on crafted inputs. Nothing here runs a real EDA tool, so these tests are not marked flow.
+"""A tool that is missing, crashes, says nothing or never ends must fail its wrapper; the Verdict and
+SPICE reading rules hold on crafted inputs. Nothing here runs a real EDA tool, so these tests are not
+marked flow.
 """
 from __future__ import annotations
 
 import os
 import stat
+import time
 from pathlib import Path
 
 import gdstk
 import pytest
 
+from orsum.signoff import runner
 from orsum.signoff.extract import extract
 from orsum.signoff.klayout_drc import run_klayout_drc
 from orsum.signoff.lvs import run_lvs
 from orsum.signoff.magic_drc import run_magic_drc
+from orsum.signoff.runner import run_tool
 from orsum.signoff.spice import logical_lines, parse_subckts, spice_number, subckt_ports
 from orsum.signoff.verdict import SignoffError, Verdict, term_passes
 
@@ -183,3 +187,83 @@ def test_spice_numbers(text, value):
 def test_spice_number_rejects_words():
     with pytest.raises(SignoffError):
         spice_number("{w*2}")
+
+
+# --- tools that never end: the hang guard ------------------------------------------------------------
+
+def _hung_script(pidfile: Path) -> str:
+    # A child that outlives a plain kill of the shell, then a loop that never ends.
+    return f'sleep 1000 &\necho $! > "{pidfile}"\necho started\nwhile :; do sleep 1; done\n'
+
+
+def _gone(pid: int, wait_s: float = 5.0) -> bool:
+    end = time.monotonic() + wait_s
+    while time.monotonic() < end:
+        try:
+            state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+        except (FileNotFoundError, ProcessLookupError):
+            return True
+        if state == "Z":
+            return True
+        time.sleep(0.05)
+    return False
+
+
+def test_hung_tool_is_stopped_with_its_children(tmp_path):
+    _fake_tool(tmp_path / "bin", "hangs", _hung_script(tmp_path / "child.pid"))
+    start = time.monotonic()
+    run = run_tool([str(tmp_path / "bin" / "hangs")], cwd=tmp_path / "run", env=dict(os.environ),
+                   log=tmp_path / "run" / "hangs.log", hang_guard_s=1.0)
+    assert time.monotonic() - start < 10
+    assert run.returncode is None and not run.crashed
+    assert "started" in run.output                      # what it printed before the hang is kept
+    assert "stopped by hang guard" in run.log.read_text()
+    assert _gone(int((tmp_path / "child.pid").read_text()))
+
+
+def test_tool_that_ends_in_time_is_not_stopped(tmp_path):
+    _fake_tool(tmp_path / "bin", "quick", "echo done\nexit 0\n")
+    run = run_tool([str(tmp_path / "bin" / "quick")], cwd=tmp_path / "run", env=dict(os.environ),
+                   log=tmp_path / "run" / "quick.log", hang_guard_s=5.0)
+    assert run.returncode == 0 and "done" in run.output
+
+
+def test_default_hang_guard_and_bad_guards(tmp_path):
+    # 20 min: a hung tool ends as a failure even when the caller (the sign-off flow) passes no guard.
+    assert runner.DEFAULT_HANG_GUARD_S == 1200.0
+    for bad in (0, -1.0):
+        with pytest.raises(SignoffError):
+            run_tool(["true"], cwd=tmp_path, env=dict(os.environ), log=tmp_path / "t.log", hang_guard_s=bad)
+
+
+@pytest.fixture
+def short_default_guard(monkeypatch):
+    # The wrappers below get no hang_guard_s, as in the sign-off flow: the default guard must stop them.
+    monkeypatch.setattr(runner, "DEFAULT_HANG_GUARD_S", 1.0)
+
+
+def test_every_wrapper_fails_on_a_hung_tool(tiny_gds, tmp_path, monkeypatch, short_default_guard):
+    for name in ("magic", "klayout", "netgen"):
+        _fake_tool(tmp_path / "bin", name, _hung_script(tmp_path / f"{name}.pid"))
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    start = time.monotonic()
+    verdicts = _all_wrappers(tiny_gds, tmp_path)
+    assert time.monotonic() - start < 30
+    for name, v in verdicts.items():
+        assert not v.passed, name
+        assert v.terms["exit_status"] == "stopped by the hang guard", (name, v.terms)
+
+
+def test_hung_ngspice_fails_the_load_check(tiny_gds, tmp_path, monkeypatch, short_default_guard):
+    # Magic 'extracts' a good netlist (the drawn nfet's, renamed); ngspice, which loads it, never ends.
+    good = tmp_path / "tiny.lvs.spice"
+    good.write_text(".subckt tiny S D G B\nX0 D G S B sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=1 l=0.15\n"
+                    ".ends\n")
+    _fake_tool(tmp_path / "bin", "magic", 'echo "ORSUM_LOADED tiny"\n'
+               f'cp "{good}" "$ORSUM_OUT_LVS"\necho "ORSUM_STATUS 0 extracted"\nexit 0\n')
+    _fake_tool(tmp_path / "bin", "ngspice", _hung_script(tmp_path / "ngspice.pid"))
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    e = extract(tiny_gds, "tiny", tmp_path / "x", views=("lvs",))
+    assert e.verdict.terms["lvs_netlist"] == "ok" and e.verdict.terms["exit_status"] == 0
+    assert e.verdict.terms["lvs_ngspice"].startswith("ngspice stopped by the hang guard"), e.verdict.terms
+    assert not e.verdict.passed

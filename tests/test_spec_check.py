@@ -204,7 +204,7 @@ def test_mc_without_seed_fails():
     for v in R.CIRCUIT_VIEWS:
         rec = R.record("mc", "typical", v, R.PASSING["mc"])
         recs.append(BenchResult(cell="spine", run=rec.run.__class__(**{**rec.run.__dict__, "seed": None}),
-                                figures=rec.figures))
+                                figures=rec.figures, units=rec.units))
     assert not spine(recs).row("σ_os").met
 
 

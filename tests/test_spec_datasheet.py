@@ -30,12 +30,14 @@ def test_datasheet_rows_runs_and_verdicts():
     text = _render(recs)
     assert text.startswith("# Datasheet: spine\n")
     assert "Verdict: 2 of 6 binding rows not met: A_v, v_n." in text
-    assert "the spine is only part of the slice" in text
+    assert "the spine is only part of it" in text and "stand-in comparator load" in text
     rows = "\n".join(x for x in text.split("## Rows")[1].split("## Per corner")[0].splitlines())
-    assert ("| A_v | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | schematic | "
-            "24 dB | ac | typical | tt | 27 °C | - | 1 | case0 | pass |") in rows
-    assert "| extracted_rc | 19.5 dB | ac | slow extreme | ss | 125 °C | - | 1 | case0 | FAIL |" in rows
-    assert "| σ_os (partial) | binding |" in rows and "2 mV (sigma_os_V 1.7 mV) | mc | typical | tt_mm" in rows
+    lib = R.JUDGED
+    assert ("| A_v (partial) | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | "
+            f"schematic | 24 dB | ac | typical | tt | {lib} | 27 °C | - | 1 | case0 | pass |") in rows
+    assert f"| extracted_rc | 19.5 dB | ac | slow extreme | ss | {lib} | 125 °C | - | 1 | case0 | FAIL |" in rows
+    assert ("| σ_os (partial) | binding |" in rows
+            and f"2 mV (sigma_os_V 1.7 mV) | mc | typical | tt_mm | {lib} |" in rows)
     per = text.split("## Per corner")[1]
     assert "| A_v | extracted_rc | 24 dB pass | 19.5 dB FAIL | 24 dB pass |  |" in per
     assert "| v_n | extracted_rc | 10 nV/√Hz pass | 10 nV/√Hz pass | not measured |  |" in per
@@ -66,6 +68,7 @@ def test_datasheet_command_writes_file(tmp_path, capsys):
     out = tmp_path / "sheets"
     assert datasheet.main(["--results", str(build), "--out", str(out)]) == 0
     text = (out / "spine.md").read_text()
-    assert "Verdict: every binding row met (σ_os, I_slice, area only as part of the channel slice)." in text
+    assert ("Verdict: every binding row met (A_v, f_3dB, v_n, σ_os, I_slice, area only as part of the channel "
+            "slice).") in text
     (build / "03.result.json").write_text("")
     assert datasheet.main(["--results", str(build), "--out", str(out)]) == 2

@@ -50,16 +50,17 @@ def test_passing_spine_keeps_partial_slice_rows_and_stretch_rows():
     lines = [x for x in lines_for(R.spine_records()) if x.startswith("UNMET row")]
     rows = sorted({x.split()[2] for x in lines})
     # spine meets everything, but I_slice, σ_os and area are slice rows measured on part of the slice,
+    # A_v, f_3dB and v_n come from a first-cut amplifier with a stand-in comparator load (all partial),
     # and the comparator's stretch rows are not measured by any cell
-    assert rows == sorted(["I_slice", "σ_os", "area", "σ_os,cmp", "v_n,cmp"])
+    assert rows == sorted(["A_v", "f_3dB", "v_n", "I_slice", "σ_os", "area", "σ_os,cmp", "v_n,cmp"])
     assert all("measured only on part of the channel slice" in x for x in lines
-               if x.split()[2] in ("I_slice", "σ_os", "area"))
+               if x.split()[2] in ("A_v", "f_3dB", "v_n", "I_slice", "σ_os", "area"))
 
 
 def test_failing_row_line_names_worst_and_best_with_runs():
     vals = {"typical": 21.0, "slow extreme": 19.5, "fast extreme": 23.0}
     recs = R.spine_records({("ac", c, "extracted_rc"): {"A_v_dB": vals[c]} for c in R.CORNERS})
-    lines = [x for x in lines_for(recs) if x.startswith("UNMET row A_v ")]
+    lines = [x for x in lines_for(recs) if x.startswith("UNMET row A_v ") and " view " in x]
     assert len(lines) == 1
     line = lines[0]
     assert "cell spine view extracted_rc: FAIL" in line
@@ -76,7 +77,9 @@ def test_missing_corner_is_listed_not_passed():
 
 def test_c_only_extraction_failure_is_not_listed():
     recs = R.with_value("A_v", 10.0, views=("extracted_c",))
-    assert not [x for x in lines_for(recs) if x.startswith("UNMET row A_v")]
+    # only the partial-row line (the spine's amplifier is a first cut), no failure line of the C-only view
+    lines = [x for x in lines_for(recs) if x.startswith("UNMET row A_v")]
+    assert len(lines) == 1 and "measured only on part of the channel slice (spine met)" in lines[0]
 
 
 def test_render_count_line():

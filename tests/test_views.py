@@ -110,13 +110,23 @@ def test_lef_port_order_and_kinds():
 
 
 # ------------------------------------------------------------------------------------------ committed views
+# The specification, section 6: the schematic SPICE, the LEF and the datasheet are committed; every
+# extraction output (the LVS-extracted netlist included) is regenerated and never committed.
 def test_committed_views_are_the_generated_ones():
-    for name in ("spine.spice", "spine.lef", "spine.lvs.spice"):
-        assert (COMMITTED / name).read_text() == built(name).read_text(), f"views/spine/{name} is stale"
-    # `make run` copies the views into views/; a view that differs from the commit shows here.
-    proc = subprocess.run(["git", "-C", str(REPO), "diff", "--exit-code", "--stat", "HEAD", "--", "views"],
-                          capture_output=True, text=True)
-    assert proc.returncode == 0, f"committed views differ from the generated ones:\n{proc.stdout}{proc.stderr}"
+    assert sorted(p.name for p in COMMITTED.iterdir()) == ["spine.lef", "spine.spice"]
+    for name in ("spine.spice", "spine.lef"):
+        assert (COMMITTED / name).read_text() == built(name).read_text(), (
+            f"views/spine/{name} differs from the build: run `make publish` and commit")
+    tracked = subprocess.run(["git", "-C", str(REPO), "ls-files"], capture_output=True, text=True, check=True)
+    extracted = [f for f in tracked.stdout.splitlines()
+                 if f.endswith((".lvs.spice", ".pex_c.spice", ".pex_rc.spice", ".ext", ".spef", ".gds"))]
+    assert not extracted, f"extraction output or GDS is committed: {extracted}"
+
+
+def test_section_6_names_the_committed_views():
+    text = (REPO / "docs" / "specification.md").read_text()
+    assert "- Views committed: the schematic SPICE, LEF, datasheet. GDS and every extraction output (the\n" \
+           "  LVS-extracted and parasitic netlists included) are regenerated on every run, never committed." in text
 
 
 def test_schematic_view_is_the_dataclass_netlist():

@@ -63,6 +63,6 @@ def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     units = {"A_v_dB": "dB", "f_3dB_Hz": "Hz", "A_v_re": "V/V", "A_v_im": "V/V", "A_v_phase_deg": "deg",
              "A_v_peak_dB": "dB",
              "notes": (f"differential gain v(OUTP,OUTN)/v(INP,INN) at {f0:g} Hz; f_3dB relative to it; "
-                       "CLK held at VDD; " + setup.load_note())}
+                       "CLK held at VDD")}
     result, path = write_result(setup, BENCH, corner, corner.models, None, 1, figures, units)
     return BenchOutcome(result=result, path=path, elapsed_s=sim.elapsed_s)

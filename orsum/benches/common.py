@@ -20,9 +20,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Sequence
 
-from orsum.pdk.sky130 import NFET
+from orsum.pdk.sky130 import JUDGED_LIBRARY, NFET
 from orsum.sim.corners import SimCorner, conditions
-from orsum.sim.ngspice import SimError, logical_lines, split_tokens
+from orsum.cells.registry import input_common_mode_V
+from orsum.netlist_text import NetlistError, parse_subckts
+from orsum.sim.ngspice import SimError
 from orsum.sim.results import VIEWS, BenchResult, Run
 
 ROLES = ("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTN")
@@ -47,7 +49,7 @@ class BenchSetup:
     out_dir: Path                    # results: <out_dir>/<view>/<bench>-<corner key>.result.json
     view: str = "schematic"
     run_dir: Path | None = None      # run folders: <run_dir>/<view>/<bench>-<corner key>/ (default out_dir/runs)
-    input_cm_V: float = 0.9          # input common mode (the datasheet states it)
+    input_cm_V: float | None = None  # input common mode; None: the cell's own (orsum.cells.registry)
     cmp_load_w_um: float = 4.0       # placeholder comparator input device
     cmp_load_l_um: float = 0.15
     spec_path: Path | None = None    # None: docs/specification.md
@@ -56,6 +58,11 @@ class BenchSetup:
         object.__setattr__(self, "netlist", Path(self.netlist).resolve())
         object.__setattr__(self, "out_dir", Path(self.out_dir))
         object.__setattr__(self, "ports", tuple(self.ports))
+        if self.input_cm_V is None:
+            try:
+                object.__setattr__(self, "input_cm_V", input_common_mode_V(self.cell))
+            except KeyError as exc:
+                raise BenchError(f"no input common mode for cell {self.cell!r}: {exc}") from exc
         if self.view not in VIEWS:
             raise BenchError(f"unknown view {self.view!r} (known: {', '.join(VIEWS)})")
         if re.search(r"\s", str(self.netlist)):
@@ -69,12 +76,15 @@ class BenchSetup:
     def runs_root(self) -> Path:
         return Path(self.run_dir) if self.run_dir is not None else self.out_dir / "runs"
 
-    def run_folder(self, bench: str, corner: SimCorner) -> Path:
-        return self.runs_root() / self.view / f"{bench}-{corner.key}"
+    def run_folder(self, bench: str, corner: SimCorner, library: str = JUDGED_LIBRARY) -> Path:
+        tag = "" if library == JUDGED_LIBRARY else "-" + Path(library).parts[1]
+        return self.runs_root() / self.view / f"{bench}-{corner.key}{tag}"
 
-    def result_path(self, bench: str, corner: SimCorner) -> Path:
-        # The specification check collects files named *result.json.
-        return self.out_dir / self.view / f"{bench}-{corner.key}.result.json"
+    def result_path(self, bench: str, corner: SimCorner, library: str = JUDGED_LIBRARY) -> Path:
+        # The specification check collects files named *result.json; a run on the other model library
+        # (printed beside, section 4) carries the library's folder name.
+        tag = "" if library == JUDGED_LIBRARY else "-" + Path(library).parts[1]
+        return self.out_dir / self.view / f"{bench}-{corner.key}{tag}.result.json"
 
     def load_note(self) -> str:
         return LOAD_NOTE.format(c=conditions(self.spec_path).load_F, w=self.cmp_load_w_um, l=self.cmp_load_l_um)
@@ -84,22 +94,20 @@ def check_netlist(setup: BenchSetup) -> None:
     """The netlist exists and defines the cell with exactly the given port order."""
     if not setup.netlist.is_file():
         raise BenchError(f"netlist {setup.netlist} does not exist")
-    found = []
-    for number, line in logical_lines(setup.netlist.read_text()):
-        toks = split_tokens(line)
-        if toks[0].lower() == ".subckt" and len(toks) > 1 and toks[1].lower() == setup.cell.lower():
-            found.append((number, [t for t in toks[2:] if "=" not in t and t.lower() != "params:"]))
-    if len(found) != 1:
-        raise BenchError(f"{setup.netlist}: {len(found)} definitions of .subckt {setup.cell} (need one)")
-    number, ports = found[0]
-    if [p.upper() for p in ports] != [p.upper() for p in setup.ports]:
-        raise BenchError(f"{setup.netlist}:{number}: .subckt {setup.cell} ports {ports} differ from the "
-                         f"expected order {list(setup.ports)}")
+    try:
+        sub = parse_subckts(setup.netlist.read_text(), where=str(setup.netlist)).get(setup.cell.lower())
+    except NetlistError as exc:
+        raise BenchError(str(exc)) from exc
+    if sub is None:
+        raise BenchError(f"{setup.netlist}: no definition of .subckt {setup.cell}")
+    if [p.upper() for p in sub.ports] != [p.upper() for p in setup.ports]:
+        raise BenchError(f"{setup.netlist}:{sub.line}: .subckt {setup.cell} ports {list(sub.ports)} differ "
+                         f"from the expected order {list(setup.ports)}")
 
 
 def fixture(setup: BenchSetup, corner: SimCorner, bench: str, input_source: str | Sequence[str],
             monte_carlo: bool = False, save: Sequence[str] = ("v(outp)", "v(outn)"),
-            options: Sequence[str] = ()) -> list[str]:
+            options: Sequence[str] = (), library: str = JUDGED_LIBRARY) -> list[str]:
     """Deck lines from the title to the .save line; the bench appends its .control block.
 
     input_source: the element line of `Vd` from node d (its dc/ac/tran specification), optionally followed
@@ -112,7 +120,7 @@ def fixture(setup: BenchSetup, corner: SimCorner, bench: str, input_source: str 
     dut = " ".join(NETS[p.upper()] for p in setup.ports)
     lines = [
         f"* orsum bench {bench}: {setup.cell} ({setup.view}) at {corner.name}",
-        corner.lib_line(monte_carlo=monte_carlo),
+        corner.lib_line(monte_carlo=monte_carlo, library=library),
         f".include {setup.netlist}",
         f".temp {corner.temp_c:g}",
         *options,
@@ -156,11 +164,13 @@ class BenchOutcome:
 
 
 def write_result(setup: BenchSetup, bench: str, corner: SimCorner, models: str, seed: int | None, runs: int,
-                 figures: dict[str, float], units: dict[str, str]) -> tuple[BenchResult, Path]:
+                 figures: dict[str, float], units: dict[str, str], library: str = JUDGED_LIBRARY
+                 ) -> tuple[BenchResult, Path]:
     run = Run(bench=bench, corner=corner.name, models=models, temp_c=corner.temp_c, vdd=corner.vdd,
-              view=setup.view, seed=seed, runs=runs, commit=source_commit())
-    result = BenchResult(cell=setup.cell, run=run, figures=dict(figures), units=dict(units))
-    path = setup.result_path(bench, corner)
+              view=setup.view, seed=seed, runs=runs, commit=source_commit(), library=library)
+    # Every record names the amplifier load it was measured with (the datasheet prints it).
+    result = BenchResult(cell=setup.cell, run=run, figures=dict(figures), units={**units, "load": setup.load_note()})
+    path = setup.result_path(bench, corner, library)
     result.write(path)
     return result, path
 

@@ -92,8 +92,7 @@ def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     units = {"I_frames_A": "A", "I_op_A": "A", "xcheck_failures": "1", "checks": check.line(),
              "notes": (f"CLK 0/{corner.vdd:g} V square wave at {f_clk:g} Hz, {FRAMES} whole frames of {n} "
                        f"periods after {SETTLE_FRAMES}; zero differential input; the spine has no switch "
-                       "driver, so the clock's gate charge is drawn from the bench's clock source, not VDD; "
-                       + setup.load_note())}
+                       "driver, so the clock's gate charge is drawn from the bench's clock source, not VDD")}
     result, path = write_result(setup, BENCH, corner, corner.models, None, 1, figures, units)
     if not check.passed:
         raise BenchError(f"frames current cross-check failed at {corner.name} ({path}): {check.line()}")

@@ -8,8 +8,14 @@ output. The input-referred offset is vos = -x0 (the output is A (v_in + vos)); t
 output offset at zero input divided by the gain of the same run, the later steps correct for the
 amplifier's curvature. The last step must be below 1 uV or the run fails.
 
-Figures: sigma_os_V (sample sigma), sigma_os_upper95_V (upper end of the two-sided interval at the
-specification's confidence, chi-square), mean_os_V, max_abs_os_V, A_v_mc_mean (mean linear gain), runs.
+Figures: sigma_os_V (sample sigma); sigma_os_upper95_V, the judged bound: the upper end of the two-sided
+interval at the specification's confidence (chi-square quantile at (1 - 0.95) / 2 = 0.025), the more
+cautious reading of "its 95 % upper confidence bound" (specification, section 4); sigma_os_upper95_1s_V,
+the one-sided 95 % bound (quantile at 0.05), printed beside; mean_os_V, max_abs_os_V, A_v_mc_mean (mean
+linear gain), runs.
+
+Model library: the judged runs use the combined library; the specification (section 4) also runs the
+offset Monte Carlo on the micro-binned library, whose records carry that library and gate nothing.
 """
 from __future__ import annotations
 
@@ -17,6 +23,7 @@ import math
 from typing import Sequence
 
 from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
+from orsum.pdk.sky130 import JUDGED_LIBRARY
 from orsum.stats import sample_sigma, sigma_upper_bound
 from orsum.sim.corners import SimCorner, conditions
 from orsum.sim.ngspice import run_deck
@@ -32,10 +39,10 @@ def keys(runs: int) -> list[str]:
     return [f"{k}_{i}" for i in range(runs) for k in ("x", "a", "dx")]
 
 
-def deck(setup: BenchSetup, corner: SimCorner, runs: int, seed: int) -> str:
+def deck(setup: BenchSetup, corner: SimCorner, runs: int, seed: int, library: str = JUDGED_LIBRARY) -> str:
     if runs < 2:
         raise BenchError(f"Monte Carlo needs at least 2 runs, got {runs}")
-    lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0", monte_carlo=True)
+    lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0", monte_carlo=True, library=library)
     # Loop vectors are made before any analysis, in ngspice's constant plot, so they survive `destroy all`;
     # their orsum_ prefix keeps them apart from node names.
     lines += [
@@ -80,7 +87,8 @@ def summarise(offsets: Sequence[float], gains: Sequence[float], confidence: floa
     sigma = sample_sigma(offsets)
     return {
         "sigma_os_V": sigma,
-        "sigma_os_upper95_V": sigma_upper_bound(sigma, runs, confidence),
+        "sigma_os_upper95_V": sigma_upper_bound(sigma, runs, confidence, two_sided=True),
+        "sigma_os_upper95_1s_V": sigma_upper_bound(sigma, runs, confidence, two_sided=False),
         "mean_os_V": math.fsum(offsets) / runs,
         "max_abs_os_V": max(abs(v) for v in offsets),
         "A_v_mc_mean": math.fsum(gains) / runs,
@@ -88,26 +96,35 @@ def summarise(offsets: Sequence[float], gains: Sequence[float], confidence: floa
     }
 
 
-def run(setup: BenchSetup, corner: SimCorner, runs: int | None = None, seed: int = DEFAULT_SEED) -> BenchOutcome:
+def offsets_and_gains(results: dict[str, float], runs: int) -> tuple[list[float], list[float]]:
+    """Per-run input offsets (V) and gains from the printed results; a run whose null search did not
+    settle (last step above SETTLED_V, either sign) or whose gain is zero fails the bench."""
+    offsets, gains = [], []
+    for i in range(runs):
+        if not abs(results[f"dx_{i}"]) < SETTLED_V:
+            raise BenchError(f"Monte Carlo run {i}: offset search did not settle (last step "
+                             f"{results[f'dx_{i}']:g} V, must be below {SETTLED_V:g} V)")
+        if results[f"a_{i}"] == 0:
+            raise BenchError(f"Monte Carlo run {i}: zero differential gain")
+        offsets.append(-results[f"x_{i}"])
+        gains.append(results[f"a_{i}"])
+    return offsets, gains
+
+
+def run(setup: BenchSetup, corner: SimCorner, runs: int | None = None, seed: int = DEFAULT_SEED,
+        library: str = JUDGED_LIBRARY) -> BenchOutcome:
     check_netlist(setup)
     cond = conditions(setup.spec_path)
     runs = cond.mc_short_runs if runs is None else runs
-    sim = run_deck(deck(setup, corner, runs, seed), setup.run_folder(BENCH, corner), keys(runs),
-                   netlists=[setup.netlist])
-    r = sim.results
-    offsets, gains = [], []
-    for i in range(runs):
-        if abs(r[f"dx_{i}"]) > SETTLED_V:
-            raise BenchError(f"Monte Carlo run {i}: offset search did not settle (last step {r[f'dx_{i}']:g} V)")
-        if r[f"a_{i}"] == 0:
-            raise BenchError(f"Monte Carlo run {i}: zero differential gain")
-        offsets.append(-r[f"x_{i}"])
-        gains.append(r[f"a_{i}"])
+    sim = run_deck(deck(setup, corner, runs, seed, library), setup.run_folder(BENCH, corner, library),
+                   keys(runs), netlists=[setup.netlist])
+    offsets, gains = offsets_and_gains(sim.results, runs)
     figures = summarise(offsets, gains, cond.upper_confidence)
-    units = {"sigma_os_V": "V", "sigma_os_upper95_V": "V", "mean_os_V": "V", "max_abs_os_V": "V",
-             "A_v_mc_mean": "V/V", "runs": "1",
-             "notes": (f"local mismatch ({corner.mc_models}), setseed {seed}, {runs} runs; offset = input "
-                       "nulling v(OUTP,OUTN), sign as v_out = A (v_in + v_os); upper bound: two-sided "
-                       f"{cond.upper_confidence:g} interval, chi-square; " + setup.load_note())}
-    result, path = write_result(setup, BENCH, corner, corner.mc_models, seed, runs, figures, units)
+    units = {"sigma_os_V": "V", "sigma_os_upper95_V": "V", "sigma_os_upper95_1s_V": "V", "mean_os_V": "V",
+             "max_abs_os_V": "V", "A_v_mc_mean": "V/V", "runs": "1",
+             "notes": (f"local mismatch ({corner.mc_models}, {library}), setseed {seed}, {runs} runs; offset = "
+                       "input nulling v(OUTP,OUTN), sign as v_out = A (v_in + v_os); sigma_os_upper95_V: upper "
+                       f"end of the two-sided {cond.upper_confidence:g} interval (chi-square); "
+                       f"sigma_os_upper95_1s_V: one-sided {cond.upper_confidence:g} bound")}
+    result, path = write_result(setup, BENCH, corner, corner.mc_models, seed, runs, figures, units, library)
     return BenchOutcome(result=result, path=path, elapsed_s=sim.elapsed_s)

@@ -39,20 +39,25 @@ def deck(setup: BenchSetup, corner: SimCorner) -> str:
     return "\n".join(lines) + "\n"
 
 
+def check_referral(r: dict[str, float]) -> None:
+    """onoise / inoise must be the .ac gain at the noise frequency within REFERRAL_TOLERANCE (relative)."""
+    if not (r["v_n_V_per_rtHz"] > 0 and r["A_v_noise_Hz"] > 0):
+        raise BenchError(f"noise bench: non-positive density or gain {r}")
+    ratio = r["v_n_out_V_per_rtHz"] / r["v_n_V_per_rtHz"] / r["A_v_noise_Hz"]
+    if not abs(ratio - 1) <= REFERRAL_TOLERANCE:
+        raise BenchError(f"noise bench: onoise/inoise is {ratio:.6f} times the .ac gain at the noise "
+                         "frequency; the noise is not referred to the differential input")
+
+
 def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     check_netlist(setup)
     sim = run_deck(deck(setup, corner), setup.run_folder(BENCH, corner), _KEYS, netlists=[setup.netlist])
     r = sim.results
-    if r["v_n_V_per_rtHz"] <= 0 or r["A_v_noise_Hz"] <= 0:
-        raise BenchError(f"noise bench: non-positive density or gain {r}")
-    ratio = r["v_n_out_V_per_rtHz"] / r["v_n_V_per_rtHz"] / r["A_v_noise_Hz"]
-    if abs(ratio - 1) > REFERRAL_TOLERANCE:
-        raise BenchError(f"noise bench: onoise/inoise is {ratio:.6f} times the .ac gain at the noise "
-                         "frequency; the noise is not referred to the differential input")
+    check_referral(r)
     f = conditions(setup.spec_path).noise_Hz
     figures = dict(r)
     units = {"v_n_V_per_rtHz": "V/√Hz", "v_n_out_V_per_rtHz": "V/√Hz", "A_v_noise_Hz": "V/V",
              "notes": (f"density at {f:g} Hz, .noise of v(OUTP,OUTN) referred to the differential input "
-                       "source; " + setup.load_note())}
+                       "source")}
     result, path = write_result(setup, BENCH, corner, corner.models, None, 1, figures, units)
     return BenchOutcome(result=result, path=path, elapsed_s=sim.elapsed_s)

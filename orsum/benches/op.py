@@ -59,6 +59,6 @@ def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     figures["V_in_cm_V"] = setup.input_cm_V
     units = {k: ("A" if k.endswith("_A") else "V") for k in figures}
     units["notes"] = ("CLK held at VDD (switches on), zero differential input; I_supply_A is the current "
-                      "delivered by the VDD source; " + setup.load_note())
+                      "delivered by the VDD source")
     result, path = write_result(setup, BENCH, corner, corner.models, None, 1, figures, units)
     return BenchOutcome(result=result, path=path, elapsed_s=sim.elapsed_s)

@@ -1,12 +1,13 @@
-"""Run the benches on one or more views of a cell: per (view, corner) in order op, frames, ac, noise, mc, tran
-(frames needs op; tran needs op, ac and noise); the (view, corner) tasks in parallel, at most `jobs` at once
+"""Run the benches on one or more views of a cell: per (view, corner) in order op, frames, ac, noise, mc,
+mc_beside, tran (frames needs op; tran needs op, ac and noise; mc_beside is the offset Monte Carlo on the
+micro-binned model library, printed beside and gating nothing, specification section 4); the (view, corner) tasks in parallel, at most `jobs` at once
 (so at most `jobs` ngspice processes), the costliest views first.
 
 Command line:
   python3 -m orsum.benches.suite --cell spine --out build/spine/results \
       --view schematic --netlist build/spine/spine.spice [--view extracted_rc --netlist ... ]
-Options: --benches op,frames,ac,noise,mc,tran  --corners typical,slow_extreme,...  --jobs 2  --mc-form short|full
-  --mc-runs N  --mc-seed N  --tran-seed N  --input-cm 0.9  --cmp-w 4 --cmp-l 0.15
+Options: --benches op,frames,ac,noise,mc,mc_beside,tran  --corners typical,slow_extreme,...  --jobs 2  --mc-form short|full
+  --mc-runs N  --mc-seed N  --tran-seed N  --input-cm V (default: the cell's)  --cmp-w 4 --cmp-l 0.15
 Prints one line per (bench, corner) with the ngspice wall time, and exits 1 if any bench failed.
 """
 from __future__ import annotations
@@ -19,13 +20,15 @@ from typing import Sequence
 
 from orsum.benches import ac, frames, mc, noise, op, tran
 from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, run_corners
+from orsum.pdk.sky130 import BESIDE_LIBRARY
 from orsum.sim.corners import SimCorner, corner, corners, mc_runs
 from orsum.sim.ngspice import SimError
 from orsum.sim.results import ResultError
 from orsum.signoff.spice import subckt_ports
+from orsum.signoff.flow import require_current_extraction
 from orsum.signoff.verdict import SignoffError
 
-ORDER = ("op", "frames", "ac", "noise", "mc", "tran")
+ORDER = ("op", "frames", "ac", "noise", "mc", "mc_beside", "tran")
 
 
 @dataclass(frozen=True)
@@ -55,6 +58,8 @@ def run_corner(setup: BenchSetup, c: SimCorner, opts: SuiteOptions) -> list[tupl
             out = noise.run(setup, c)
         elif bench == "mc":
             out = mc.run(setup, c, runs=opts.mc_runs, seed=opts.mc_seed)
+        elif bench == "mc_beside":
+            out = mc.run(setup, c, runs=opts.mc_runs, seed=opts.mc_seed, library=BESIDE_LIBRARY)
         else:
             out = tran.run(setup, c, seed=opts.tran_seed)
         done.append((bench, out))
@@ -99,7 +104,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     ap.add_argument("--mc-runs", type=int, default=None, help="overrides --mc-form")
     ap.add_argument("--mc-seed", type=int, default=mc.DEFAULT_SEED)
     ap.add_argument("--tran-seed", type=int, default=tran.DEFAULT_SEED)
-    ap.add_argument("--input-cm", type=float, default=0.9)
+    ap.add_argument("--input-cm", type=float, default=None,
+                    help="input common mode in V; default: the cell's own (orsum.cells.registry)")
     ap.add_argument("--cmp-w", type=float, default=4.0)
     ap.add_argument("--cmp-l", type=float, default=0.15)
     ap.add_argument("--spec", type=Path, default=None)
@@ -110,6 +116,8 @@ def main(argv: Sequence[str] | None = None) -> int:
             raise BenchError(f"{len(a.netlist)} --netlist for {len(views)} --view: give one view per netlist")
         setups = []
         for netlist, view in zip(a.netlist, views):
+            if view.startswith("extracted"):
+                require_current_extraction(netlist, a.cell)
             ports = (tuple(p.strip() for p in a.ports.split(",")) if a.ports is not None
                      else subckt_ports(netlist, a.cell))
             setups.append(BenchSetup(netlist=netlist, cell=a.cell, ports=ports, out_dir=a.out, view=view,

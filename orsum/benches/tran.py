@@ -219,7 +219,7 @@ def run(setup: BenchSetup, corner: SimCorner, refs: dict[str, BenchResult] | Non
                       f"v_n, setseed {seed}; {MEASURE_PERIODS} whole periods after {SETTLE_S:g} s; noise "
                       f"band {BAND[0] * t['fn']:g}-{BAND[1] * t['fn']:g} Hz; tolerances: gain "
                       f"{GAIN_TOL_DB:g} dB and sign, current ratio {CURRENT_MAX_RATIO:g}, noise density "
-                      f"ratio {NOISE_MAX_RATIO:g}; " + setup.load_note())
+                      f"ratio {NOISE_MAX_RATIO:g}")
     result, path = write_result(setup, BENCH, corner, corner.models, seed, 1, figures, units)
     if failures:
         raise BenchError(f"transient cross-checks failed at {corner.name} ({path}): "

@@ -18,6 +18,14 @@ def cell_by_name(name: str):
         raise SystemExit(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}") from None
 
 
+def input_common_mode_V(name: str) -> float:
+    """The one definition of a cell's input common mode: the cell's own (set outside the cell, by the
+    driving source, for the spine)."""
+    if name not in CELLS:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}")
+    return CELLS[name]().input_common_mode_V
+
+
 def layout_by_name(name: str) -> Callable[..., CellLayout]:
     # Imported here so that the schematic view needs no layout code.
     if name == "spine":

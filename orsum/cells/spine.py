@@ -60,6 +60,11 @@ class SpineCell:
     def port_kinds(self) -> dict[str, tuple[str, str]]:
         return PORT_KINDS
 
+    @property
+    def input_common_mode_V(self) -> float:
+        """The input common mode the cell is designed for; the benches drive it, the datasheet states it."""
+        return INPUT_COMMON_MODE_V
+
     def instances(self) -> list[Instance]:
         def named(device, suffix):
             return type(device)(**{**device.__dict__, "name": device.name + suffix})

@@ -18,6 +18,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from orsum.model.matrix import closed_form_inverse, prbs_matrix, sign_matrix
+from orsum.model.numfmt import fmt
 from orsum.model.planner import check_length
 from orsum.model.prbs import PrbsError, lfsr_for
 from orsum.model.theory import emax_factor, sfdr_gain_expected_db
@@ -48,7 +49,7 @@ class Erratum:
 
 
 def _fmt(x: float, digits: int = 6) -> str:
-    return f"{x:.{digits}g}"
+    return fmt(x, f".{digits}g")
 
 
 def _check_printed_matrix(printed) -> np.ndarray:

@@ -1,8 +1,11 @@
-"""The model report: `python3 -m orsum.model.report --out docs/model-report.md --plots docs/model`.
+"""The model report: `make model` runs `python3 -m orsum.model.report --out build/docs/model-report.md
+--plots build/docs/model`; `make publish` copies it and its plots into docs/.
 
 Writes the eq. 3.4 recomputation, the eq. 3.10 comparison, the condition numbers, the bit -> +-1 map and
-its check, the errata and the line-power convention (A Discrete-Time Technique for Linearity Enhancement of
-Wideband Receivers, sections 2.1, 3.1, 3.2, 6.1 and Appendix A), with two PNG plots. Every number comes
+its check, the LFSR's direction, the errata and the line-power convention (A Discrete-Time Technique for
+Linearity Enhancement of Wideband Receivers, sections 2.1, 3.1, 3.2, 6.1 and Appendix A), the proof's test
+tone with its headroom and the agreement check's detection score (specification, section 5 items 4 and 5),
+with two PNG plots. Every number comes
 from fixed seeds and counts; the text holds no time stamp, so the same sources give the same report. The
 run names the git commit of the sources (`git rev-parse HEAD`, '+dirty' when `git status --porcelain`
 lists a change under the source paths: the report's own outputs and other generated views are left out
@@ -21,28 +24,34 @@ from pathlib import Path
 
 import numpy as np
 
+from orsum.model import detection as det
 from orsum.model import errata as errata_mod
 from orsum.model import montecarlo as mc
+from orsum.model import proof
 from orsum.model import theory
+from orsum.model.agreement import AGREE_DB, MIN_SPURS, WINDOW_RANGE_DB
+from orsum.model.detection import DetectionScore
 from orsum.model.channel import ChannelBank
-from orsum.model.planner import HARMONICS, check_length, plan_tone
+from orsum.model.planner import HARMONICS, check_length, collisions, family_lines, plan_tone
+from orsum.model.numfmt import fmt
 from orsum.model.prbs import PrbsError, lfsr_for
 from orsum.model.spectrum import line_powers, tone
 from orsum.model.spurs import Stimulus, predicted_powers
 from orsum.views.atomic import write_atomic
 
 TITLE = "A Discrete-Time Technique for Linearity Enhancement of Wideband Receivers"
-COMMAND = "python3 -m orsum.model.report --out docs/model-report.md --plots docs/model"
+COMMAND = "make model (python3 -m orsum.model.report --out build/docs/model-report.md --plots build/docs/model), copied to docs/ by make publish"
 SOURCE_PATHS = ("orsum", "pyproject.toml")
 REPORT_LENGTHS = (7, 15)
 PLAN_FRAMES = 16
 SPECTRUM = {"length": 7, "frames": PLAN_FRAMES, "seed": 7, "sigma_dc": 1e-3, "sigma_g": 1e-2}
 PLOT_EQ34 = "eq34-offset-spurs.png"
 PLOT_SPECTRUM = "spectrum-n7.png"
-SECTIONS = ("## Run", "## Line-power convention", "## Bit to +-1 map", "## Tone plans",
+SECTIONS = ("## Run", "## Line-power convention", "## Bit to +-1 map", "## LFSR direction", "## Tone plans",
             "## Offset spurs: eq. 3.3 against the exact lines", "## Eq. 3.4 recomputation",
             "## Gain images: eq. 3.8 against the exact lines", "## Eq. 3.10 against Monte Carlo",
-            "## Condition numbers", "## Errata", "## Reconstructed spectrum", "## Not covered")
+            "## Condition numbers", "## Errata", "## Reconstructed spectrum", "## Proof tone",
+            "## Agreement check: detection score", "## Not covered")
 
 
 class ReportError(PrbsError):
@@ -154,6 +163,9 @@ class Runs:
     commit: str
     eq34: tuple
     eq310: tuple
+    detection: DetectionScore | None = None
+    sweep: tuple = ()                    # (amplitude, fault-free Tally) rows
+    compression: tuple = ()              # (label, amplitude, drive, CompressionRow) rows
 
 
 def eq34_section(runs: Runs, plot_link: str) -> list[str]:
@@ -172,8 +184,9 @@ def eq34_section(runs: Runs, plot_link: str) -> list[str]:
         nlo, nhi = r.interval_normal_db
         alo, ahi = (_db(v / r.sigma ** 2) for v in r.interval)
         rows.append([str(r.length), str(r.trials), str(mc.minimum_trials(r.length)), str(r.per_line.size),
-                     f"{r.mean_db:.3f}", f"{r.theory_db:.3f}", f"{r.ratio:.4f}", f"{alo:.3f} .. {ahi:.3f}",
-                     f"{lo:+.3f} / {hi:+.3f}", f"{nlo:+.3f} / {nhi:+.3f}",
+                     fmt(r.mean_db, ".3f"), fmt(r.theory_db, ".3f"), f"{r.ratio:.4f}",
+                     f"{fmt(alo, '.3f')} .. {fmt(ahi, '.3f')}", f"{fmt(lo, '+.3f')} / {fmt(hi, '+.3f')}",
+                     f"{fmt(nlo, '+.3f')} / {fmt(nhi, '+.3f')}",
                      "yes" if r.inside else "NO", "yes" if r.theory_in_interval else "no",
                      f"{r.line_cv:.3f}", f"{r.max_line_correlation:.3f}", str(r.seed)])
     out += _table(["N", "trials", "min. trials", "lines", "figure (dB re sigma^2)", "eq. 3.4 (dB)",
@@ -219,9 +232,9 @@ def eq310_section(runs: Runs) -> list[str]:
     for r in runs.eq310:
         lo, hi = r.interval_db
         rows.append([str(r.length), f"{100 * r.sigma_g:g} %", str(r.plan.tone_bin), str(r.trials), str(r.seed),
-                     f"{r.theory_db:.2f}", f"{r.mean_db:.2f}", f"{lo:.2f} .. {hi:.2f}", f"{r.difference_db:+.2f}",
-                     f"{r.median_db:.2f}", f"{r.linear_mean_db:.2f}", f"{r.mean_all_db:.2f}",
-                     f"{r.mean_all_db - r.theory_db:+.2f}"])
+                     fmt(r.theory_db, ".2f"), fmt(r.mean_db, ".2f"), f"{fmt(lo, '.2f')} .. {fmt(hi, '.2f')}",
+                     fmt(r.difference_db, "+.2f"), fmt(r.median_db, ".2f"), fmt(r.linear_mean_db, ".2f"),
+                     fmt(r.mean_all_db, ".2f"), fmt(r.mean_all_db - r.theory_db, "+.2f")])
     out += _table(["N", "sigma_G", "b0", "trials", "seed", "eq. 3.10 (dB)", "MC mean in band (dB)", "95 % (normal)",
                    "difference (dB)", "median (dB)", "linear mean (dB)", "MC mean all images (dB)",
                    "all - eq. 3.10 (dB)"], rows)
@@ -276,10 +289,182 @@ def spectrum_section(commit: str, plot_link: str) -> list[str]:
             f"1 trial; commit {commit}."]
 
 
+def printed_row_facts(printed=errata_mod.PRINTED_EQ_2_2) -> tuple[str, tuple[str, ...], tuple[int, ...]]:
+    """Row 1 of the printed eq. 2.2 as bits (s = 1 - 2b), the recurrences they obey, and the delays that make
+    the time reverse of the project's sequence of that length equal to it."""
+    row = np.sign(np.asarray(printed, dtype=float)[0])
+    n = len(row)
+    lf = lfsr_for(n)
+    bits = ((1 - row) / 2).astype(int)
+    recs = tuple(errata_mod.recurrence_polynomial(t, lf.stages) for t in errata_mod.recurrences(bits, lf.stages))
+    return "".join(map(str, bits)), recs, tuple(errata_mod.delays(row, lf.sequence()[::-1]))
+
+
+def lfsr_section() -> list[str]:
+    bits, recs, lags = printed_row_facts()
+    row_text = (f"Row 1 of the example matrix of section 2.1.1, eq. 2.2, read with s = 1 - 2b, is {bits}: its bits "
+                f"obey {' and '.join(recs) or 'no recurrence of degree 3'} read as a recurrence "
+                "(x^3 + x + 1: a[n+3] = a[n+1] xor a[n]), and it is "
+                + (f"the time reverse of the project's sequence (delayed by {lags[0]})" if lags
+                   else "NOT the time reverse of the project's sequence") + ".")
+    out = ["Two readings of one polynomial give two sequences, each the other's time reverse, both maximal. "
+           "The project's register follows Appendix A, eq. A.3 and Table A.1 of the document: stages x1 .. xn, "
+           "the XOR takes stage i wherever the polynomial has x^i, x1 takes the XOR, the register shifts "
+           "x1 -> x2 -> ... -> xn and xn is the output (orsum.model.prbs). " + row_text, ""]
+    rows = []
+    for n in REPORT_LENGTHS:
+        lf = lfsr_for(n)
+        bits = lf.bits()
+        deg = lf.stages
+        own = [errata_mod.recurrence_polynomial(t, deg) for t in errata_mod.recurrences(bits, deg)]
+        rev = bits[::-1]
+        rev_rec = [errata_mod.recurrence_polynomial(t, deg) for t in errata_mod.recurrences(rev, deg)]
+        periods = [len({tuple(np.roll(b, k)) for k in range(n)}) for b in (bits, rev)]
+        rows.append([str(n), lf.polynomial, " xor ".join(f"x{t}" for t in sorted(lf.taps)),
+                     "".join(map(str, bits)), ", ".join(own) or "none", "".join(map(str, rev)),
+                     ", ".join(rev_rec) or "none",
+                     " / ".join(str(p) for p in periods) + (" (maximal)" if periods == [n, n] else " (NOT maximal)")])
+    out += _table(["N", "polynomial", "eq. A.3 feedback into x1", "project bits (seed 1, one period)",
+                   "recurrence they obey", "time reverse", "recurrence it obeys", "periods"], rows)
+    out += ["", "The project uses the eq. A.3 reading. Reason: Appendix A states how a characteristic polynomial "
+            "sets the taps of the shift register, which is the circuit the transistor-level LFSR realises; "
+            "eq. 2.2 is an example matrix with misprinted entries (erratum (a) below), not a rule for building "
+            "the register. Both sequences are maximal with the same two-valued autocorrelation, so the spur "
+            "laws hold for either, but they are different sequences: P, P^-1 and every predicted spur change "
+            "with the choice. The transistor-level LFSR must therefore emit exactly the model's sequence "
+            "(channel i: the same sequence delayed by i samples, its register loaded with "
+            "Lfsr.state_for_shift(i)); a test will hold the cell's simulated output bits against "
+            "orsum.model.prbs when that cell is built."]
+    return out
+
+
+def proof_tone_section(runs: Runs) -> list[str]:
+    n, m, b0 = proof.PROOF_LENGTH, proof.TONE_FRAMES, proof.TONE_BIN
+    big_l = n * m
+    f = proof.amplifier_input_factor(n, m, b0)
+    planner_bin = plan_tone(n, m).tone_bin
+    chosen = proof.choose_tone_bin(n, m)
+    out = [f"Constants in orsum.model.proof (its docstring gives the reasons in full). Tone: bin {b0} of a "
+           f"{m}-frame record (L = {big_l}; bin {b0} k on {m} k frames), f0 = {b0}/{big_l} f_CLK = "
+           f"{fmt(proof.tone_frequency_hz() / 1e6, '.2f')} MHz at f_CLK = {fmt(proof.F_CLK_HZ / 1e6, 'g')} MHz; "
+           f"amplitude {fmt(1e3 * proof.TONE_AMPLITUDE_V, 'g')} mV (differential peak at the receiver input). "
+           f"The rule that picks the bin (orsum.model.proof.choose_tone_bin) gives {chosen}"
+           f"{'' if chosen == b0 else ' (NOT the constant)'}.", "",
+           "Frequency: each channel's amplifier sees the frame average (1/N) sum_n s_i[n] x[n], so a tone of "
+           "amplitude A reaches it with A |H_i|; the factor below is the largest |H_i| over the channels. Among "
+           f"the in-band bins that keep every line family apart (the planner's rule, M = {m}), bin {b0} has the "
+           f"smallest factor, so the largest tone fits the amplifier's linear range; the planner's own pick "
+           f"(widest spacing) is bin {planner_bin}.", ""]
+    rows = []
+    for b in range(m + 1, (big_l + 1) // 2):
+        if collisions(family_lines(n, m, b)):
+            continue
+        note = "; ".join(x for x, ok in (("chosen", b == b0), ("planner's pick", b == planner_bin)) if ok)
+        rows.append([str(b), fmt(b / big_l, ".4f"), fmt(b * proof.F_CLK_HZ / big_l / 1e6, ".2f"),
+                     fmt(proof.amplifier_input_factor(n, m, b), ".3f"), note])
+    out += _table(["bin", "f0/f_CLK", "f0 (MHz)", "amplifier input factor", ""], rows)
+    out += ["", "Amplitude: the baseband amplifier must stay linear (its harmonics would be lines the model does "
+            "not predict; its compression changes each channel's gain by its own |H_i|). Measured on the present "
+            "amplifier (the spine: resistively loaded NMOS pair, sky130A, combined library, DC sweep of the "
+            "differential input with the 0.5 pF load): small-signal gain and the input range over which the "
+            "static gain stays within 1 % of it. Rule: the tone's peak at the amplifier input stays within "
+            f"{fmt(proof.HEADROOM_FRACTION, 'g')} of each corner's range, and the peak plus "
+            f"{fmt(proof.OFFSET_SIGMAS, 'g')} offset sigmas ({fmt(1e3 * proof.SIGMA_OS_V, 'g')} mV each) within "
+            "the whole range.", ""]
+    hrows = proof.headroom()
+    corners = {c.name: c for c in proof.SPINE_CORNERS}
+    out += _table(["corner", "temp (C)", "gain", "1 % range (mV)", "tone peak at amplifier (mV)", "share of range",
+                   f"peak + {fmt(proof.OFFSET_SIGMAS, 'g')} sigma offset (mV)", "rule met"],
+                  [[r.corner, fmt(corners[r.corner].temp_c, "g"), fmt(corners[r.corner].gain, "g"),
+                    fmt(1e3 * r.linear_range_v, "g"), fmt(1e3 * r.peak_v, ".2f"),
+                    fmt(100 * r.peak_fraction, ".0f") + " %", fmt(1e3 * r.with_offset_v, ".2f"),
+                    "yes" if r.ok else "no"] for r in hrows])
+    t = proof.tightest(hrows)
+    out += ["", f"Amplifier input factor at bin {b0}: {fmt(f, '.3f')}. Tightest corner: {t.corner}. Largest "
+            f"amplitude the rule allows: {fmt(1e3 * proof.largest_amplitude(), '.1f')} mV; the constant is "
+            f"{fmt(1e3 * proof.TONE_AMPLITUDE_V, 'g')} mV.", "",
+            "Compression estimate (orsum.model.proof.compression_check): each channel's amplifier replaced by a "
+            "cubic u - c u^3 fitted to the corner's 1 % point, acting on the frame average plus the channel's "
+            "offset; offsets measured at zero input and gains with an in-phase PRBS of the stated drive, as "
+            "section 5 item 3 of the specification has them measured; fault-free banks of the score's seeds. "
+            "'Worst change' is the largest move of a compared spur's difference against the linear model.", ""]
+    out += _table(["case", "corner", "tone amplitude (mV)", "gain-test drive (mV)", "seeds", "worst change (dB)",
+                   "verdicts changed"],
+                  [[label, r.corner, fmt(1e3 * a, ".1f"), fmt(1e3 * d, ".1f"), str(r.cases),
+                    fmt(r.worst_change_db, ".2f"), str(r.flips)] for label, a, d, r in runs.compression])
+    out += ["", "The gain-test drive matters as much as the tone: the measured gain carries the compression at "
+            "that drive and each channel's offset moves it, so the proof should measure the gains with a small "
+            f"in-phase PRBS (the estimate assumes {fmt(1e3 * proof.GAIN_TEST_DRIVE_V, 'g')} mV).", "",
+            "These figures bound the first-cut amplifier only. It will be redesigned (a later issue), and the "
+            "channel slice's own measured linear range (the issue of the channel slice) will bound the tone "
+            "again; the constants and this section change with it."]
+    return out
+
+
+PASS_SHARE = 0.95
+
+
+def smallest_passing(sweep) -> float | None:
+    """The smallest swept amplitude whose fault-free banks pass in at least PASS_SHARE of the cases."""
+    ok = [a for a, t in sweep if t.cases and t.passed >= PASS_SHARE * t.cases]
+    return min(ok) if ok else None
+
+
+def detection_section(runs: Runs) -> list[str]:
+    s = runs.detection
+    if s is None:
+        raise ReportError("no detection score to report")
+    out = [f"The check (orsum.model.agreement, specification section 5 item 4, edition 2): a spur is an offset "
+           f"line k f_CLK/N (k = 1 .. (N-1)/2) or an image of the tone; DC and the tone are never spurs; a line "
+           f"and its mirror are one spur, its power the sum of both sides (the spectrum must be a real record's: "
+           f"the two sides equal to rounding). Spurs within {fmt(WINDOW_RANGE_DB, 'g')} dB of the model's "
+           f"largest spur, in either spectrum, must agree within {fmt(AGREE_DB, 'g')} dB, at least "
+           f"{MIN_SPURS} are compared, and any line in that range at a bin of no spur family (a harmonic, a "
+           f"leak) fails the check.", "",
+           f"Score (orsum.model.detection): seeds {s.seeds[0]} .. {s.seeds[-1]} ({len(s.seeds)} banks), every "
+           f"channel and every slot ({s.channels} x {s.slots}); tone bin {s.tone_bin} of {s.frames} frames, "
+           f"{fmt(1e3 * s.amplitude, 'g')} mV. Mismatch per bank: offsets sigma {fmt(1e3 * s.sigma_os, 'g')} mV, "
+           f"gains sigma {fmt(100 * s.sigma_g, 'g')} %, capacitor weights sigma {fmt(100 * s.sigma_c, '.3f')} % "
+           "(reasons in orsum.model.proof). The model is fed the offsets and gains measured on each bank; the "
+           "measured spectrum is the bank's reconstructed record. 'Undecided': failed only for fewer than "
+           f"{MIN_SPURS} spurs in range. A score, printed, not a gate.", ""]
+    rows = [["no fault", str(s.fault_free.cases), str(s.fault_free.passed), str(s.fault_free.caught),
+             str(s.fault_free.undecided), f"false alarms: {s.fault_free.failed}"]]
+    for t in s.faults:
+        rows.append([f"capacitor at {fmt(100 * t.fraction, 'g')} %", str(t.cases), str(t.passed), str(t.caught),
+                     str(t.undecided), f"missed: {t.missed}"])
+    out += _table(["case", "cases", "passed", "caught (disagreement or unpredicted line)", "undecided", "score"],
+                  rows)
+    if s.missed_cases:
+        out += ["", "Missed cases (fraction, seed, channel, slot): "
+                + "; ".join(f"{fmt(f, 'g')}, {a}, {b}, {c}" for f, a, b, c in s.missed_cases) + "."]
+    ff = next(c for c in proof.SPINE_CORNERS if c.name == proof.tightest(proof.headroom()).corner)
+    factor = proof.amplifier_input_factor(proof.PROOF_LENGTH, proof.TONE_FRAMES, proof.TONE_BIN)
+    out += ["", f"Fault-free banks of the same seeds at other amplitudes (same bin), against the tightest corner "
+            f"({ff.name}, 1 % range {fmt(1e3 * ff.linear_range_v, 'g')} mV):", ""]
+    out += _table(["tone amplitude (mV)", "peak at amplifier (mV)", "share of the 1 % range", "passed", "caught",
+                   "undecided"],
+                  [[fmt(1e3 * a, "g"), fmt(1e3 * a * factor, ".1f"), fmt(100 * a * factor / ff.linear_range_v, ".0f")
+                    + " %", str(t.passed), str(t.caught), str(t.undecided)] for a, t in runs.sweep])
+    enough = smallest_passing(runs.sweep)
+    need = (f"the smallest swept amplitude at which at least {fmt(100 * PASS_SHARE, 'g')} % of the fault-free "
+            f"banks pass is {fmt(1e3 * enough, 'g')} mV, a peak of {fmt(1e3 * enough * factor, '.0f')} mV at the "
+            "amplifier" if enough is not None
+            else f"no swept amplitude lets {fmt(100 * PASS_SHARE, 'g')} % of the fault-free banks pass")
+    out += ["", f"Reading: the offset lines do not grow with the tone and the gain images do, so at the amplitude "
+            f"the present amplifier allows, {s.fault_free.undecided} of {s.fault_free.cases} fault-free banks "
+            f"leave fewer than {MIN_SPURS} spurs in range and the proof cannot pass on them; {need}. The proof "
+            "needs a wider linear range than the first-cut amplifier has (or smaller offsets)."]
+    return out
+
+
 def not_covered_section() -> list[str]:
     return ["- Timing skew (section 3.3, eq. 6.8) and the non-linear channel (section 2.2.1) are not modelled; the "
-            "planner only keeps bins free for HD2-HD5.",
-            "- The eq. 3.10 comparison is a report, not a gate; eq. 3.4's is held to the +-0.2 dB interval."]
+            "planner only keeps bins free for HD2-HD5, and the amplifier's compression enters only the cubic "
+            "estimate of the proof-tone section.",
+            "- Noise is not modelled: the detection score's spectra are noiseless.",
+            "- The eq. 3.10 comparison and the detection score are reports, not gates; eq. 3.4's is held to the "
+            "+-0.2 dB interval."]
 
 
 # plots ----------------------------------------------------------------------------------------------------------
@@ -372,6 +557,20 @@ def plot_spectrum(commit: str) -> bytes:
 
 
 # assembly --------------------------------------------------------------------------------------------------------
+def compression_runs(seeds=det.SCORE_SEEDS) -> tuple:
+    """(label, amplitude, drive, row): every corner at the proof tone; the tightest corner at its 1 % point
+    and with the gain measured at the tone's own peak drive."""
+    factor = proof.amplifier_input_factor(proof.PROOF_LENGTH, proof.TONE_FRAMES, proof.TONE_BIN)
+    a, d = proof.TONE_AMPLITUDE_V, proof.GAIN_TEST_DRIVE_V
+    out = [("proof tone", a, d, r) for r in proof.compression_check(seeds, a, drive=d)]
+    tight = next(c for c in proof.SPINE_CORNERS if c.name == proof.tightest(proof.headroom()).corner)
+    at_limit = tight.linear_range_v / factor
+    out += [("tone at the 1 % point", at_limit, d, r) for r in proof.compression_check(seeds, at_limit, (tight,), d)]
+    out += [("gain test at the tone's peak", a, a * factor, r)
+            for r in proof.compression_check(seeds, a, (tight,), a * factor)]
+    return tuple(out)
+
+
 def compute_runs(commit: str, lengths=REPORT_LENGTHS, sigmas_g=mc.SIGMAS_G) -> Runs:
     lengths = tuple(check_length(n) for n in lengths)
     if not lengths:
@@ -382,7 +581,7 @@ def compute_runs(commit: str, lengths=REPORT_LENGTHS, sigmas_g=mc.SIGMAS_G) -> R
             raise ReportError(f"eq. 3.4 run for N = {r.length}: the 95 % interval is not inside +-0.2 dB "
                               f"({r.interval_db}, {r.interval_normal_db})")
     eq310 = tuple(mc.sfdr_gain_mc(n, s) for n in lengths for s in sigmas_g)
-    return Runs(commit, eq34, eq310)
+    return Runs(commit, eq34, eq310, det.detection_score(), det.amplitude_sweep(), compression_runs())
 
 
 def render(runs: Runs, eq34_link: str, spectrum_link: str) -> str:
@@ -401,6 +600,10 @@ def render(runs: Runs, eq34_link: str, spectrum_link: str) -> str:
         "## Errata": errata_section(),
         "## Reconstructed spectrum": spectrum_section(runs.commit, spectrum_link),
         "## Not covered": not_covered_section(),
+        # after the errata, so a garbled printed value stops the report before any score is read
+        "## LFSR direction": lfsr_section(),
+        "## Proof tone": proof_tone_section(runs),
+        "## Agreement check: detection score": detection_section(runs),
     }
     lines = ["# Model report: the PRBS receiver in numpy", ""]
     for head in SECTIONS:

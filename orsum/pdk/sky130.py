@@ -56,9 +56,15 @@ def kit_file(relative: str) -> Path:
     return path
 
 
-def model_library() -> Path:
-    # The combined library loads ~3.7x faster than libs.tech/ngspice's (tool facts, ngspice).
-    return kit_file("libs.tech/combined/sky130.lib.spice")
+# The model libraries of the specification, section 4, inside the kit: every figure is judged on the
+# combined library (it also loads ~3.7x faster; tool facts, ngspice); the offset Monte Carlo rows are also
+# run on the original micro-binned library and printed beside. A test holds both equal to the specification.
+JUDGED_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+BESIDE_LIBRARY = "libs.tech/ngspice/sky130.lib.spice"
+
+
+def model_library(relative: str = JUDGED_LIBRARY) -> Path:
+    return kit_file(relative)
 
 
 def magicrc() -> Path:

@@ -14,7 +14,8 @@ Each netlist must hold `.subckt CELL` with the layout's ports (text on a pin pur
 pin rectangle, becomes a port: tool facts, Extraction and LVS), the same port order in every view, and
 device lines that the combined sky130 library (section tt) accepts: the subcircuit exists, the node count
 matches, every instance parameter is one the subcircuit declares (ngspice ignores a misspelt name
-silently), and W/L are in micrometres (the library sets `.option scale=1.0u`; Magic writes w=1 l=0.15).
+silently), and W/L of kit devices are plain numbers in micrometres (the library sets
+`.option scale=1.0u`; Magic writes w=1 l=0.15); a W or L that is not a number fails the check.
 Then ngspice loads each netlist with that library and solves an operating point (`load_check`), with
 `.spiceinit` holding `set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1` (tool facts, ngspice).
 
@@ -97,11 +98,20 @@ def check_devices(subs: dict[str, Subckt], library: dict[str, Subckt]) -> list[s
                 for name in ("w", "l"):
                     text = inst.params.get(name)
                     if text is None:
+                        # A size the kit device declares but the line omits would take the model's
+                        # default (1 um): a device drawn with no size read is a problem. Fixed-width
+                        # resistors declare l only, so the rule follows the device's own declaration.
+                        if name in target.params:
+                            problems.append(f"{sub.name}/{inst.name}: {inst.model} is written without {name}")
                         continue
                     try:
                         value = spice_number(text)
                     except SignoffError:
-                        continue    # an expression: ngspice evaluates it; nothing to say about units
+                        # Magic writes plain numbers; a size this check cannot read (an expression,
+                        # a garbled value) cannot be shown to be in um, so it is a problem, not a skip.
+                        problems.append(f"{sub.name}/{inst.name}: {name}={text} is not a number, so its "
+                                        f"unit cannot be checked")
+                        continue
                     if not SIZE_RANGE_UM[0] <= value <= SIZE_RANGE_UM[1]:
                         problems.append(f"{sub.name}/{inst.name}: {name}={text} is not a size in um")
     return problems
@@ -244,7 +254,9 @@ def _ngspice_deck(exe: str, lib: Path, texts: dict[str, str], cell: str, ports: 
         errors.insert(0, f"nodes without a DC path {singular}: a substrate or well node without a tap pin?")
     out: dict[str, tuple[Term, list[str]]] = {}
     for view, node in probes.items():
-        if run.returncode != 0:
+        if run.returncode is None:
+            out[view] = (f"ngspice stopped by the hang guard (log {log})", errors[:10])
+        elif run.returncode != 0:
             out[view] = (f"ngspice return code {run.returncode} (log {log})", errors[:10])
         elif errors:
             out[view] = (f"ngspice printed {len(errors)} error or warning lines (log {log})", errors[:10])

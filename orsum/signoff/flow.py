@@ -6,11 +6,17 @@ and the layout figures (area from the prBoundary), each a gate.
 Reads build/<cell>/<cell>.gds and build/<cell>/<cell>.spice (the generator's views), writes every report
 under build/<cell>/signoff/, copies the extracted netlists to build/<cell>/<cell>.{lvs,pex_c,pex_rc}.spice
 for the benches, writes the layout record build/<cell>/results/layout/layout-layout.result.json, and a
-summary build/<cell>/signoff/summary.json. Exit status 1 when any gate fails, 2 when an input is missing.
+summary build/<cell>/signoff/summary.json. Exit status 1 when any gate fails, 2 when an input is missing;
+the reason of every failed gate is printed.
+
+The extracted netlists of an earlier run are deleted before anything runs, and the summary records the
+SHA-256 of the GDS, the schematic and each extracted netlist: require_current_extraction() lets the
+benches simulate an extraction only when the last sign-off passed every gate on the views as they are now.
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -28,6 +34,43 @@ from orsum.signoff.magic_drc import run_magic_drc
 from orsum.signoff.verdict import SignoffError, Verdict
 from orsum.benches.common import source_commit
 from orsum.views.atomic import write_atomic
+
+GATES = ("magic_drc", "klayout_drc", "extract", "lvs", "layout")
+EXTRACTED = {"lvs": "lvs", "c": "pex_c", "rc": "pex_rc"}          # extraction view -> netlist suffix
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def summary_path(build: Path) -> Path:
+    return Path(build) / "signoff" / "summary.json"
+
+
+def require_current_extraction(netlist: Path | str, cell: str) -> None:
+    """Raise SignoffError unless `netlist` is an extracted netlist that the last sign-off of its build
+    folder wrote, with every gate passed, from the GDS and schematic that are there now."""
+    netlist = Path(netlist).resolve()
+    build = netlist.parent
+    path = summary_path(build)
+    if not path.is_file():
+        raise SignoffError(f"{netlist}: no sign-off summary {path}: run `make signoff` first")
+    try:
+        data = json.loads(path.read_text())
+        failed = [g for g in GATES if not data[g]["passed"]]
+        stamps = data["stamps"]
+    except (json.JSONDecodeError, KeyError, TypeError) as exc:
+        raise SignoffError(f"{path}: garbled sign-off summary ({exc})") from exc
+    if failed:
+        raise SignoffError(f"{netlist}: the last sign-off of {cell} failed {', '.join(failed)}; its extraction "
+                           "is not simulated")
+    for name in (f"{cell}.gds", f"{cell}.spice", netlist.name):
+        now = build / name
+        if name not in stamps:
+            raise SignoffError(f"{netlist}: the last sign-off did not produce or read {name}")
+        if not now.is_file() or sha256(now) != stamps[name]:
+            raise SignoffError(f"{now} is not the file the last sign-off of {cell} read or wrote: run "
+                               "`make signoff` again before the benches")
 
 
 def boundary_area_mm2(gds: Path, cell: str) -> float:
@@ -49,13 +92,17 @@ def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
         if not path.is_file():
             raise FileNotFoundError(f"sign-off input missing: {path} (run `make views CELL={cell}` first)")
     out = build / "signoff"
+    # An extraction of an earlier run must not outlive this one (the benches would simulate it).
+    for suffix in EXTRACTED.values():
+        (build / f"{cell}.{suffix}.spice").unlink(missing_ok=True)
+    summary_path(build).unlink(missing_ok=True)
     with ThreadPoolExecutor(max_workers=max(1, threads)) as pool:
         magic = pool.submit(run_magic_drc, gds, cell, out / "magic_drc")
         klayout = pool.submit(run_klayout_drc, gds, cell, out / "klayout_drc")
         extraction = extract(gds, cell, out / "extract")
         verdicts = {"magic_drc": magic.result(), "klayout_drc": klayout.result(), "extract": extraction.verdict}
     if extraction.verdict.passed:
-        for view, suffix in (("lvs", "lvs"), ("c", "pex_c"), ("rc", "pex_rc")):
+        for view, suffix in EXTRACTED.items():
             shutil.copyfile(extraction.netlist(view), build / f"{cell}.{suffix}.spice")
         verdicts["lvs"] = run_lvs(build / f"{cell}.lvs.spice", schematic, cell, out / "lvs")
     else:
@@ -71,12 +118,15 @@ def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
         verdicts["layout"] = Verdict.build("layout", cell, {"prBoundary": f"not read: {exc}"})
     if area is not None:
         record = BenchResult(cell=cell, run=Run(bench="layout", corner="layout", models="-", temp_c=27.0, vdd=1.8,
-                                                view="layout", seed=None, runs=1, commit=source_commit()),
+                                                view="layout", seed=None, runs=1, commit=source_commit(),
+                                                library="-"),
                              figures={"area_mm2": area}, units={"area_mm2": "mm²"})
         record.write(record_path)
     summary: dict = {name: {"passed": v.passed, "failed_terms": v.failed_terms(), "report": str(v.report),
                             "messages": v.messages[:20]} for name, v in verdicts.items()}
     summary["area_mm2"] = area
+    summary["stamps"] = {p.name: sha256(p) for p in [gds, schematic] + [build / f"{cell}.{s}.spice" for s in
+                                                                       EXTRACTED.values()] if p.is_file()}
     write_atomic(out / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
     return verdicts
 
@@ -96,6 +146,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     for v in verdicts.values():
         print(v.summary())
         if not v.passed:
+            for term in v.failed_terms():
+                print(f"    {term}: {v.terms[term]}")
             for m in v.messages[:10]:
                 print(f"    {m}")
     return 0 if all(v.passed for v in verdicts.values()) else 1

@@ -23,8 +23,9 @@ Facts relied on (tool facts, re-measured here with Netgen 1.5.321):
   are black boxes by design; any other black box fails the black_boxes term.
 
 Terms: tool_found, kit, layout_netlist, schematic_netlist, report, final_match, devices, nets, pins,
-properties (counts of problems), port_order, black_boxes (count of own cells black-boxed),
-unattributed_marks (mismatch marks outside the summary and pin tables).
+properties (counts of problems; the JSON part of pins counts each differing pin), port_order,
+black_boxes (count of own cells black-boxed), unattributed_marks (mismatch marks outside the summary
+and pin tables).
 """
 from __future__ import annotations
 
@@ -41,6 +42,8 @@ from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
 TOOL = "netgen-lvs"
 KIT_DEVICE_PREFIX = "sky130_fd_pr__"
 MATCH = "Circuits match uniquely."
+# Sections Netgen's JSON report holds for the top comparison (seen in every run, matching or not).
+TOP_SECTIONS = ("devices", "nets", "pins")
 
 _BLACK_BOX_RES = (
     re.compile(r"Circuit 1 cell (\S+) and Circuit 2 cell (\S+) are black boxes"),
@@ -79,6 +82,19 @@ def _table_marks(text: str) -> dict[str, int]:
     return marks
 
 
+def _pin_differences(lists: object) -> int:
+    """Pins that differ between the two JSON pin lists of one comparison.
+
+    Netgen writes the two lists side by side, a matched pin at the same position and
+    "(no matching pin)" opposite a pin without a partner, so each position that differs
+    (case-insensitively) is one pin, and so is each pin past the end of the shorter list. A value that
+    is not two lists counts as one difference, never as none."""
+    if not isinstance(lists, list) or len(lists) != 2 or not all(isinstance(side, list) for side in lists):
+        return 1
+    first, second = ([str(x).lower() for x in side] for side in lists)
+    return sum(a != b for a, b in zip(first, second)) + abs(len(first) - len(second))
+
+
 def judge_netgen(report_out: Path, report_json: Path, cell: str, schematic_cell: str,
                  tool_output: str = "") -> tuple[dict[str, Term], list[str]]:
     """Terms read from Netgen's two reports (and its console output, for black boxes)."""
@@ -101,8 +117,14 @@ def judge_netgen(report_out: Path, report_json: Path, cell: str, schematic_cell:
     want = [cell.lower(), schematic_cell.lower()]
     entries = [e for e in (data or []) if "name" in e]
     if data is not None:
-        if not any([str(n).lower() for n in e.get("name", [])] == want for e in entries):
+        tops = [e for e in entries if [str(n).lower() for n in e.get("name", [])] == want]
+        if not tops:
             terms["report"] = f"JSON report has no comparison of {cell} with {schematic_cell}"
+        elif any(key not in tops[-1] for key in TOP_SECTIONS):
+            # Netgen writes every one of these for the top comparison; without them the JSON checks
+            # below would have nothing to find, which is not a pass.
+            missing = [key for key in TOP_SECTIONS if key not in tops[-1]]
+            terms["report"] = f"JSON comparison of {cell} with {schematic_cell} lacks {missing}"
         else:
             terms["report"] = OK
 
@@ -133,10 +155,10 @@ def judge_netgen(report_out: Path, report_json: Path, cell: str, schematic_cell:
         bad_nets = entry.get("badnets") or []
         nets += len(bad_nets)
         if "pins" in entry:
-            p = entry["pins"]
-            if len(p) != 2 or [str(x).lower() for x in p[0]] != [str(x).lower() for x in p[1]]:
-                pins += 1
-                messages.append(f"{name}: pin lists differ {p}")
+            differ = _pin_differences(entry["pins"])
+            pins += differ
+            if differ:
+                messages.append(f"{name}: {differ} pins differ {entry['pins']}")
         props = entry.get("properties") or []
         properties += len(props)
         for prop in props[:5]:

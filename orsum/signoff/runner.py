@@ -5,8 +5,11 @@ a home-folder path otherwise) and a HOME (it segfaults with HOME unset; an empty
 it must run with stdin closed (after a script error it waits on stdin). Every tool here runs with stdin
 from /dev/null, its whole output kept in a log file next to its report.
 
-No wall-clock limit is applied by default: results must not depend on machine speed (project rules:
-limits by count). A caller may pass `hang_guard_s`; a run that hits it is a failure, never a pass.
+A hung tool must still end as a failure. Limits are set by count where a tool offers one (project rules),
+but no count the wrappers can set bounds a hang of Magic, KLayout, Netgen or ngspice, so every run has a
+wall-clock hang guard: DEFAULT_HANG_GUARD_S unless the caller passes `hang_guard_s`. The default is far
+above any passing run (the spine's whole sign-off took about 10 s when measured), so no result depends
+on machine speed; a run that hits it is stopped, with every process it started, and fails.
 
 The GDS check reads the file with gdstk, independently of the tool: the file must exist, be non-empty,
 parse, hold the named cell, and the cell must hold shapes or instances (an empty cell is reported clean
@@ -17,6 +20,7 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,18 +62,58 @@ def tool_env(run_dir: Path) -> dict[str, str]:
     return env
 
 
+# Wall-clock hang guard of one tool run (see the module text): 20 min, where the spine's whole sign-off
+# took about 10 s; a test passes a short guard to a wrapper instead. ngspice's own iteration limits
+# bound its solver, not a process that stops answering, so its runs get the same guard.
+DEFAULT_HANG_GUARD_S = 1200.0
+# After the guard stops a run, how long to wait for the rest of its output.
+_DRAIN_S = 5.0
+
+
+def _stop_group(proc: subprocess.Popen) -> None:
+    # The tool runs in a process group of its own, so a shell wrapper's children go with it.
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
 def run_tool(argv: list[str], cwd: Path, env: dict[str, str], log: Path,
              hang_guard_s: float | None = None) -> ToolRun:
+    """Run a tool with stdin closed and its output kept; `hang_guard_s=None` means DEFAULT_HANG_GUARD_S.
+
+    A run stopped by the guard has returncode None, which every wrapper turns into a failing term."""
+    guard = DEFAULT_HANG_GUARD_S if hang_guard_s is None else float(hang_guard_s)
+    if not guard > 0:
+        raise SignoffError(f"hang guard {hang_guard_s!r}: give a positive number of seconds")
     cwd.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.Popen(argv, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, start_new_session=True)
+    code: int | None
     try:
-        proc = subprocess.run(argv, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, timeout=hang_guard_s, check=False)
-        out = proc.stdout.decode("utf-8", errors="replace")
-        code: int | None = proc.returncode
-    except subprocess.TimeoutExpired as exc:
-        out = (exc.stdout or b"").decode("utf-8", errors="replace")
-        out += f"\n[stopped by hang guard {hang_guard_s} s]\n"
+        raw, _ = proc.communicate(timeout=guard)
+        code = proc.returncode
+        tail = ""
+        _stop_group(proc)       # anything the tool left running in its group ends with it
+    except subprocess.TimeoutExpired:
+        _stop_group(proc)
+        try:
+            raw, _ = proc.communicate(timeout=_DRAIN_S)
+        except subprocess.TimeoutExpired:
+            # A process outside the group still holds the output pipe: give up on the rest of it.
+            if proc.stdout is not None:
+                proc.stdout.close()
+            proc.kill()
+            proc.wait()
+            raw = b""
         code = None
+        tail = f"\n[stopped by hang guard {guard:g} s]\n"
+    except BaseException:
+        # Interrupted (Ctrl-C, an error in the caller's thread): leave no tool running behind.
+        _stop_group(proc)
+        proc.wait()
+        raise
+    out = (raw or b"").decode("utf-8", errors="replace") + tail
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(f"$ {' '.join(argv)}\n[cwd {cwd}]\n{out}\n[exit {code}]\n")
     return ToolRun(argv=tuple(argv), returncode=code, output=out, log=log)

@@ -1,14 +1,10 @@
 """Reading SPICE netlists for the sign-off checks: .subckt port lists and the kit's device definitions.
 
-Rules of the format used here (as ngspice and Netgen read SPICE): a line starting with '+' continues
-the previous one; a line starting with '*' is a comment; ' $' and ';' start an inline comment; names
-are case-insensitive. A .subckt line is `.subckt NAME PORT... [PARAM=VALUE...]`; ports end at the
-first token holding '=' or the keyword `params:`.
-
-The kit's device subcircuits (combined library, section tt) declare their instance parameters on the
-.subckt line and in `.param` lines of the body: `.subckt sky130_fd_pr__nfet_01v8 d g s b mult=1` then
-`.param l = 1 w = 1 nf = 1 ad = 0 ...`. ngspice ignores a misspelt instance parameter silently
-(tool facts, ngspice), so names written by the extractor are checked against these lists.
+The text is read by orsum.netlist_text (the project's one netlist reader); its errors become
+SignoffError here. The kit's device subcircuits (combined library, section tt) declare their instance
+parameters on the .subckt line and in `.param` lines of the body: `.subckt sky130_fd_pr__nfet_01v8 d g s b
+mult=1` then `.param l = 1 w = 1 nf = 1 ad = 0 ...`. ngspice ignores a misspelt instance parameter
+silently (tool facts, ngspice), so names written by the extractor are checked against these lists.
 """
 from __future__ import annotations
 
@@ -17,97 +13,35 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from orsum import netlist_text
+from orsum.netlist_text import NetlistError, Subckt
 from orsum.signoff.verdict import SignoffError
 
-
-@dataclass(frozen=True)
-class Subckt:
-    name: str
-    ports: tuple[str, ...]
-    params: frozenset[str]          # lower-case names declared on the .subckt line or in body .param
-    body: tuple[str, ...]           # logical lines between .subckt and .ends
+__all__ = ["Subckt", "logical_lines", "parse_subckts", "subckt_ports", "spice_number", "library_subckts",
+           "Instance", "subckt_instances"]
 
 
 def logical_lines(text: str) -> list[str]:
-    """Join continuation lines and drop comments."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        for mark in (" $", "\t$", ";"):
-            cut = line.find(mark)
-            if cut >= 0:
-                line = line[:cut].rstrip()
-        if line.lstrip().startswith("+"):
-            if not out:
-                raise SignoffError(f"continuation line without a line before it: {raw!r}")
-            out[-1] = out[-1] + " " + line.lstrip()[1:].strip()
-        elif line.strip():
-            out.append(line.strip())
-    return out
-
-
-_ASSIGN = re.compile(r"([A-Za-z_][\w]*)\s*=")
-_BRACES = re.compile(r"\{[^}]*\}|'[^']*'")
-
-
-def _assigned_names(text: str) -> set[str]:
-    # Expressions in braces or quotes may hold '=' (comparisons): remove them before looking for names.
-    return {m.group(1).lower() for m in _ASSIGN.finditer(_BRACES.sub("", text))}
-
-
-def _parse_subckt_head(line: str) -> tuple[str, tuple[str, ...], set[str]]:
-    # Normalise 'a = 1' to 'a=1' so tokens split cleanly.
-    norm = re.sub(r"\s*=\s*", "=", line)
-    tokens = norm.split()
-    if len(tokens) < 2:
-        raise SignoffError(f".subckt line without a name: {line!r}")
-    ports: list[str] = []
-    params: set[str] = set()
-    in_params = False
-    for tok in tokens[2:]:
-        if tok.lower() == "params:":
-            in_params = True
-            continue
-        if "=" in tok or in_params:
-            params |= _assigned_names(tok)
-            in_params = True
-            continue
-        ports.append(tok)
-    return tokens[1], tuple(ports), params
+    """The logical lines of a netlist (continuations joined, comments removed), without their numbers."""
+    try:
+        return [line for _, line in netlist_text.logical_lines(text)]
+    except NetlistError as exc:
+        raise SignoffError(str(exc)) from exc
 
 
 def parse_subckts(text: str, where: str = "netlist") -> dict[str, Subckt]:
-    """Every .subckt of a netlist, keyed by lower-case name; a name defined twice is an error."""
-    found: dict[str, Subckt] = {}
-    current: tuple[str, tuple[str, ...], set[str]] | None = None
-    body: list[str] = []
-    for line in logical_lines(text):
-        low = line.lower()
-        if low.startswith(".subckt"):
-            if current is not None:
-                # Nested definitions are not used by the kit or by Magic output: refuse rather than guess.
-                raise SignoffError(f"{where}: nested .subckt at {line!r}")
-            current = _parse_subckt_head(line)
-            body = []
-        elif low.startswith(".ends"):
-            if current is None:
-                raise SignoffError(f"{where}: .ends without .subckt")
-            name, ports, params = current
-            for b in body:
-                if b.lower().startswith(".param"):
-                    params |= _assigned_names(b[len(".param"):])
-            key = name.lower()
-            if key in found:
-                raise SignoffError(f"{where}: .subckt {name} defined twice")
-            found[key] = Subckt(name=name, ports=ports, params=frozenset(params), body=tuple(body))
-            current = None
-        elif current is not None:
-            body.append(line)
-    if current is not None:
-        raise SignoffError(f"{where}: .subckt {current[0]} has no .ends")
-    return found
+    """Every .subckt of a netlist, keyed by lower-case name (orsum.netlist_text.parse_subckts)."""
+    try:
+        return netlist_text.parse_subckts(text, where)
+    except NetlistError as exc:
+        raise SignoffError(str(exc)) from exc
+
+
+def spice_number(token: str) -> float:
+    try:
+        return netlist_text.spice_number(token)
+    except NetlistError as exc:
+        raise SignoffError(str(exc)) from exc
 
 
 def subckt_ports(path: Path | str, cell: str) -> tuple[str, ...]:
@@ -199,8 +133,7 @@ def subckt_instances(sub: Subckt) -> list[Instance]:
     for line in sub.body:
         if not line[0] in "xX":
             continue
-        norm = re.sub(r"\s*=\s*", "=", line)
-        tokens = norm.split()
+        tokens = netlist_text.split_tokens(line)
         positional = [t for t in tokens[1:] if "=" not in t]
         params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
         if not positional:
@@ -208,22 +141,3 @@ def subckt_instances(sub: Subckt) -> list[Instance]:
         out.append(Instance(name=tokens[0], nodes=tuple(positional[:-1]), model=positional[-1],
                             params={k.lower(): v for k, v in params.items()}))
     return out
-
-
-_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
-
-
-def spice_number(token: str) -> float:
-    """A SPICE number with an optional scale suffix (0.00489f, 221.4, 1meg); SignoffError otherwise."""
-    m = _NUMBER.match(token.strip())
-    if not m:
-        raise SignoffError(f"not a SPICE number: {token!r}")
-    value = float(m.group(1))
-    suffix = m.group(2).lower()
-    if suffix.startswith("meg"):
-        return value * 1e6
-    if suffix and suffix[0] in _SCALE:
-        return value * _SCALE[suffix[0]]
-    return value

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from orsum.pdk.sky130 import model_library
+from orsum.pdk.sky130 import JUDGED_LIBRARY, model_library
 from orsum.spec.specification import Specification, load_specification
 
 
@@ -33,9 +33,9 @@ class SimCorner:
         """File-name form of the name: typical, slow_extreme, fast_extreme."""
         return re.sub(r"[^a-z0-9]+", "_", self.name.lower()).strip("_")
 
-    def lib_line(self, monte_carlo: bool = False, library: Path | None = None) -> str:
-        lib = library if library is not None else model_library()
-        return f".lib {lib} {self.mc_models if monte_carlo else self.models}"
+    def lib_line(self, monte_carlo: bool = False, library: str = JUDGED_LIBRARY) -> str:
+        """`.lib` line of this corner from a model library of the kit (path inside sky130A/)."""
+        return f".lib {model_library(library)} {self.mc_models if monte_carlo else self.models}"
 
 
 @dataclass(frozen=True)

@@ -32,6 +32,7 @@ from typing import Iterable, Mapping, Sequence
 
 import numpy as np
 
+from orsum.netlist_text import NetlistError, logical_lines, parse_subckts, split_tokens
 from orsum.pdk.sky130 import MIM, NFET, PFET
 
 
@@ -62,35 +63,6 @@ _RC_PARAMS = frozenset({"r", "c", "m", "temp", "dtemp", "tc1", "tc2", "scale", "
 _PARAM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(.+)$")
 
 
-def logical_lines(text: str) -> list[tuple[int, str]]:
-    """Netlist lines with continuations joined and comments removed, numbered from 1 (first line)."""
-    out: list[tuple[int, str]] = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        # Inline comments: ';' anywhere, ' $ ' as ngspice reads it.
-        line = line.split(";", 1)[0]
-        line = re.split(r"\s\$", line, maxsplit=1)[0].strip()
-        if not line:
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise SimError(f"line {number}: continuation '+' without a line before it")
-            prev_no, prev = out[-1]
-            out[-1] = (prev_no, prev + " " + line[1:].strip())
-        else:
-            out.append((number, line))
-    return out
-
-
-def split_tokens(line: str) -> list[str]:
-    # `W = 4` -> `W=4`; spaces inside {expressions} or 'expressions' kept inside one token.
-    line = re.sub(r"\s*=\s*", "=", line)
-    line = re.sub(r"\{[^}]*\}|'[^']*'", lambda m: re.sub(r"\s+", "", m.group(0)), line)
-    return line.split()
-
-
 def check_instance_parameters(text: str, source: str = "netlist",
                               subckt_params: Mapping[str, frozenset[str]] | None = None,
                               has_title: bool = False) -> dict[str, frozenset[str]]:
@@ -100,19 +72,16 @@ def check_instance_parameters(text: str, source: str = "netlist",
     has_title: the text is a deck, whose first line is its title (never an element).
     """
     defined: dict[str, frozenset[str]] = dict(subckt_params or {})
-    lines = logical_lines(text)
-    if has_title:
-        lines = [(n, ln) for n, ln in lines if n != 1]
+    try:
+        if has_title:       # a deck's first line is its title, which the reader must not take as an element
+            text = "*" + text
+        lines = logical_lines(text)
+        # Every .subckt and the instance parameters its line declares (ngspice's `m` is always known).
+        for key, sub in parse_subckts(text, where=source).items():
+            defined[key] = frozenset(sub.line_params | {"m"})
+    except NetlistError as exc:
+        raise SimError(str(exc)) from exc
     in_control = False
-    # First pass: every .subckt and its declared parameters.
-    for number, line in lines:
-        low = line.lower()
-        if low.startswith(".subckt"):
-            toks = split_tokens(low)
-            if len(toks) < 2:
-                raise SimError(f"{source}:{number}: .subckt without a name")
-            params = {t.split("=", 1)[0] for t in toks[2:] if "=" in t}
-            defined[toks[1]] = frozenset(params | {"m"})
     for number, line in lines:
         low = line.lower()
         if low.startswith(".control"):

@@ -31,11 +31,12 @@ class Run:
     seed: int | None     # Monte Carlo / noise seed, None when the bench draws nothing
     runs: int            # number of simulator runs behind the figures (Monte Carlo count)
     commit: str          # git commit of the sources (with '+dirty' when the tree had changes)
+    library: str         # model library inside the kit (libs.tech/...), "-" for a layout record
 
     def label(self) -> str:
         seed = "-" if self.seed is None else str(self.seed)
         return (f"bench={self.bench} corner={self.corner} ({self.models}, {self.temp_c:g} C) "
-                f"view={self.view} seed={seed} runs={self.runs} commit={self.commit}")
+                f"view={self.view} library={self.library} seed={seed} runs={self.runs} commit={self.commit}")
 
 
 @dataclass(frozen=True)

@@ -8,10 +8,14 @@ Rules (specification, sections 3 and 4):
 - a binding row is met when it is met on the schematic AND on the R+C extraction (paired with every
   corner); the C-only extraction is reported beside it and gates nothing; area is judged on the layout;
 - Monte Carlo rows need the kit's *_mm sections, a seed and at least the short-form run count;
-- stretch rows are printed and gate nothing.
+- stretch rows are printed and gate nothing;
+- every figure is judged on the combined model library (section 4); the Monte Carlo rows' records on the
+  micro-binned library are gathered per corner beside the judged ones, printed and never judged;
+- a judged figure must carry its unit in the record.
 A record that contradicts its corner (other models, temperature or supply), names a model section that is
-not one of sky130A's corner sections (e.g. `nokit`), or puts a mapped bench at the wrong view raises
-CheckError: such a record cannot be judged and the check does not run.
+not one of sky130A's corner sections (e.g. `nokit`), names a model library the specification does not,
+or puts a mapped bench at the wrong view raises CheckError: such a record cannot be judged and the check
+does not run.
 """
 from __future__ import annotations
 
@@ -50,9 +54,9 @@ ROW_FIGURES: dict[str, FigureMap] = {
     "A_v": FigureMap("ac", "A_v_dB", "dB"),
     "f_3dB": FigureMap("ac", "f_3dB_Hz", "Hz"),
     "v_n": FigureMap("noise", "v_n_V_per_rtHz", "V/√Hz"),
-    "σ_os": FigureMap("mc", "sigma_os_upper95_V", "V", beside=("sigma_os_V",)),
+    "σ_os": FigureMap("mc", "sigma_os_upper95_V", "V", beside=("sigma_os_V", "sigma_os_upper95_1s_V")),
     "area": FigureMap("layout", "area_mm2", "mm²"),
-    "σ_os,cmp": FigureMap("cmp_mc", "sigma_os_upper95_V", "V", beside=("sigma_os_V",)),
+    "σ_os,cmp": FigureMap("cmp_mc", "sigma_os_upper95_V", "V", beside=("sigma_os_V", "sigma_os_upper95_1s_V")),
     "v_n,cmp": FigureMap("cmp_noise", "v_n_rms_V", "V"),
 }
 
@@ -72,13 +76,18 @@ class CellClaim:
 
 
 # The rows each cell claims. The spine is part of the channel slice: its I_slice, σ_os and area figures do
-# not show that the whole slice meets those rows, so the unmet list keeps them until the slice does.
+# not show that the whole slice meets those rows, and its A_v, f_3dB and v_n come from a first-cut
+# amplifier loaded by a stand-in for the comparator (specification, section 2), so the unmet list keeps
+# every one of them until the slice and the amplifier cell with the real comparator load are measured.
 CELL_ROWS: dict[str, CellClaim] = {
     "spine": CellClaim(
         rows=("A_v", "f_3dB", "v_n", "σ_os", "I_slice", "area"),
-        partial_rows=("I_slice", "σ_os", "area"),
-        note="I_slice, σ_os and area are rows of the full channel slice; the spine is only part of the "
-             "slice, so its figures for these rows are partial and do not show that the slice meets them."),
+        partial_rows=("A_v", "f_3dB", "v_n", "I_slice", "σ_os", "area"),
+        note="I_slice, σ_os and area are rows of the full channel slice, and the spine is only part of it; "
+             "A_v, f_3dB and v_n are measured on the spine's first-cut amplifier with a stand-in comparator "
+             "load (a pair of nfet_01v8 gates, named in each record's notes), not on the amplifier cell "
+             "loaded by the StrongARM comparator's own netlist. Every figure here is therefore partial and "
+             "does not show that the slice meets its row."),
 }
 
 
@@ -127,6 +136,7 @@ class ViewResult:
     worst_corner: str | None
     best: Measurement | None
     best_corner: str | None
+    beside: tuple[CornerResult, ...] = ()   # the same figure on the micro-binned library, never judged
 
     @property
     def measured(self) -> bool:
@@ -239,9 +249,35 @@ def _record_corner(spec: Specification, row: SpecRow, rec: BenchResult) -> Corne
 
 
 def _check_units(rec: BenchResult, key: str, unit: str) -> None:
-    if key in rec.units and rec.units[key] not in UNIT_SPELLINGS.get(unit, (unit,)):
-        raise CheckError(f"{rec.cell}/{rec.run.bench}/{rec.run.corner}/{rec.run.view}: figure {key} is in "
-                         f"{rec.units[key]!r}, the check expects {unit}")
+    where = f"{rec.cell}/{rec.run.bench}/{rec.run.corner}/{rec.run.view}"
+    if key not in rec.units:
+        raise CheckError(f"{where}: figure {key} has no unit in the record; the check expects {unit}")
+    if rec.units[key] not in UNIT_SPELLINGS.get(unit, (unit,)):
+        raise CheckError(f"{where}: figure {key} is in {rec.units[key]!r}, the check expects {unit}")
+
+
+def _split_by_library(spec: Specification, row: SpecRow, recs: Sequence[BenchResult]
+                      ) -> tuple[list[BenchResult], list[BenchResult]]:
+    """(judged, beside): records on the combined library, and the Monte Carlo rows' records on the
+    micro-binned library; any other library, or a beside record of another row, cannot be judged."""
+    libs = spec.models
+    judged, beside = [], []
+    for rec in recs:
+        lib = rec.run.library
+        where = f"{rec.cell}/{rec.run.bench}/{rec.run.corner}/{rec.run.view}"
+        if row.scope.layout:
+            if lib not in NO_MODELS:
+                raise CheckError(f"{where}: a layout record names model library {lib!r}")
+            judged.append(rec)
+        elif lib == libs.judged:
+            judged.append(rec)
+        elif lib == libs.beside and row.id in libs.beside_rows:
+            beside.append(rec)
+        else:
+            allowed = libs.judged + (f" or {libs.beside}" if row.id in libs.beside_rows else "")
+            raise CheckError(f"{where}: row {row.id} is judged on model library {allowed} (specification, "
+                             f"section 4); the record names {lib!r}")
+    return judged, beside
 
 
 # ------------------------------------------------------------------------------------------------ check
@@ -256,6 +292,20 @@ def _extreme(row: SpecRow, items: Iterable[tuple[str, Measurement]], worst: bool
         elif not worst and row.limit.worse(chosen[1].value, m.value):
             chosen = (corner, m)
     return chosen
+
+
+def _printed_corner(spec: Specification, row: SpecRow, label: str, recs: list[BenchResult],
+                    fm: FigureMap) -> CornerResult:
+    """A corner's records printed without a verdict (the micro-binned library's figures)."""
+    ms, reasons = [], []
+    for rec in recs:
+        if fm.key not in rec.figures:
+            reasons.append(f"record {rec.run.label()} lacks figure {fm.key}")
+            continue
+        _check_units(rec, fm.key, fm.unit)
+        ms.append(Measurement(float(rec.figures[fm.key]), rec.run,
+                              tuple((k, rec.figures[k]) for k in fm.beside if k in rec.figures)))
+    return CornerResult(label, "printed" if ms else "missing", None, tuple(ms), "; ".join(reasons))
 
 
 def _judge_corner(spec: Specification, row: SpecRow, label: str, recs: list[BenchResult],
@@ -297,13 +347,18 @@ def check_row(spec: Specification, cell: str, row: SpecRow, records: Sequence[Be
             raise CheckError(f"{cell}/{fm.bench}/{rec.run.corner}: bench {fm.bench} (row {row.id}) cannot be "
                              f"at view {rec.run.view!r}; it belongs to {', '.join(allowed)}")
     gating = set(LAYOUT_VIEWS) if row.scope.layout else set(spec.signoff_views)
+    judged_recs, beside_recs = _split_by_library(spec, row, mine)
     views: list[ViewResult] = []
     for view in allowed:
-        at_view = [r for r in mine if r.run.view == view]
         by_corner: dict[str, list[BenchResult]] = {}
-        for rec in at_view:
+        for rec in (r for r in judged_recs if r.run.view == view):
             corner = _record_corner(spec, row, rec)
             by_corner.setdefault(corner.name if corner else "layout", []).append(rec)
+        beside_by_corner: dict[str, list[BenchResult]] = {}
+        for rec in (r for r in beside_recs if r.run.view == view):
+            beside_by_corner.setdefault(_record_corner(spec, row, rec).name, []).append(rec)
+        beside = tuple(_printed_corner(spec, row, c.name, beside_by_corner[c.name], fm)
+                       for c in spec.corners if c.name in beside_by_corner)
         if row.scope.layout:
             labels = ["layout"]
         elif row.scope.every_corner:
@@ -319,13 +374,13 @@ def check_row(spec: Specification, cell: str, row: SpecRow, records: Sequence[Be
         else:
             met, wc, wm, bc, bm = None, None, None, None, None
         views.append(ViewResult(view=view, gating=view in gating, corners=corners, met=met, worst=wm,
-                                worst_corner=wc, best=bm, best_corner=bc))
+                                worst_corner=wc, best=bm, best_corner=bc, beside=beside))
     return RowResult(cell=cell, row=row, figure=fm, partial=partial, views=tuple(views))
 
 
 def _record_key(rec: BenchResult) -> tuple:
     run = rec.run
-    return (run.bench, run.view, run.corner, run.models, run.temp_c, run.vdd,
+    return (run.bench, run.view, run.corner, run.models, run.library, run.temp_c, run.vdd,
             -1 if run.seed is None else run.seed, run.runs, run.commit, sorted(rec.figures.items()))
 
 

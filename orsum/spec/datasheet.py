@@ -1,8 +1,9 @@
 """Markdown datasheet per cell (docs/datasheets/<cell>.md) from the bench records.
 
-Per row: the limit, the worst value per view with the run that made it (bench, corner, models,
-temperature, seed, runs, commit) and pass / FAIL / not measured; a per-corner table; a header saying what
-was run and what was not. The text depends only on the records (no clock time), so a regenerated
+Per row: the limit, the worst value per view with the run that made it (bench, corner, models, model
+library, temperature, seed, runs, commit) and pass / FAIL / not measured; a per-corner table; the Monte
+Carlo rows on the micro-binned library beside (gating nothing); the load and conditions each bench
+recorded; a header saying what was run and what was not. The text depends only on the records (no clock time), so a regenerated
 datasheet differs only where a figure changed.
 
     python3 -m orsum.spec.datasheet --results build/ [--cell spine ...] [--out docs/datasheets]
@@ -38,10 +39,10 @@ def _with_beside(r: RowResult, m: Measurement) -> str:
 
 def _run_cells(m: Measurement | None) -> list[str]:
     if m is None:
-        return ["-"] * 7
+        return ["-"] * 8
     run = m.run
-    return [run.bench, run.corner, run.models, f"{run.temp_c:g} °C", "-" if run.seed is None else str(run.seed),
-            str(run.runs), run.commit]
+    return [run.bench, run.corner, run.models, run.library, f"{run.temp_c:g} °C",
+            "-" if run.seed is None else str(run.seed), str(run.runs), run.commit]
 
 
 def _corner_cell(r: RowResult, c: CornerResult | None) -> str:
@@ -85,8 +86,9 @@ def render(spec: Specification, report: CellReport) -> str:
     figs = "; ".join(f"{r.row.id} <- {r.figure.bench}:{r.figure.key}"
                      + (f" (printed beside: {', '.join(r.figure.beside)})" if r.figure.beside else "")
                      for r in report.rows)
-    out += [f"Figures read: {figs}. Frequencies, load and stimulus are the benches' own; a record does not "
-            "carry them, so this datasheet cannot show them.", ""]
+    out += [f"Figures read: {figs}. Model library of every figure: {spec.models.judged} (the kit's combined "
+            f"library), except the rows printed beside on {spec.models.beside}; each run below names its "
+            "library. The load and conditions each bench recorded are listed under \"Bench conditions\".", ""]
     if report.claim.note:
         out += [f"Note: {report.claim.note}", ""]
     partial = [r.row.id for r in report.rows if r.partial]
@@ -98,9 +100,9 @@ def render(spec: Specification, report: CellReport) -> str:
     out += ["## What was run", ""]
     if report.records:
         recs = sorted(report.records, key=lambda b: (b.run.bench, b.run.view, b.run.corner, b.run.models,
-                                                     b.run.seed or 0, b.run.commit))
-        out += _table(("bench", "view", "corner", "models", "temp", "seed", "runs", "commit", "figures"),
-                      [(b.run.bench, b.run.view, b.run.corner, b.run.models, f"{b.run.temp_c:g} °C",
+                                                     b.run.library, b.run.seed or 0, b.run.commit))
+        out += _table(("bench", "view", "corner", "models", "library", "temp", "seed", "runs", "commit", "figures"),
+                      [(b.run.bench, b.run.view, b.run.corner, b.run.models, b.run.library, f"{b.run.temp_c:g} °C",
                         "-" if b.run.seed is None else str(b.run.seed), str(b.run.runs), b.run.commit,
                         ", ".join(sorted(b.figures))) for b in recs])
     else:
@@ -134,8 +136,8 @@ def render(spec: Specification, report: CellReport) -> str:
                 m = ms[0] if len(ms) == 1 else None
             rows.append([r.row.id + (" (partial)" if r.partial else ""), r.row.kind, lim, v.view, worst,
                          *_run_cells(m), status])
-    out += _table(("row", "kind", "limit", "view", "worst", "bench", "corner", "models", "temp", "seed",
-                   "runs", "commit", "verdict"), rows)
+    out += _table(("row", "kind", "limit", "view", "worst", "bench", "corner", "models", "library", "temp",
+                   "seed", "runs", "commit", "verdict"), rows)
 
     labels = [c.name for c in spec.corners] + ["layout"]
     out += ["", "## Per corner", ""]
@@ -145,12 +147,54 @@ def render(spec: Specification, report: CellReport) -> str:
             by = {c.corner: c for c in v.corners}
             rows.append([r.row.id, v.view] + [_corner_cell(r, by.get(lb)) for lb in labels])
     out += _table(["row", "view"] + labels, rows)
+    out += _beside_library(spec, report)
+    out += _conditions(report)
     out += _bias_and_crosschecks(report)
     problems = [f"- {r.row.id} at {v.view}{'' if v.gating else ' (reported beside)'}: " + "; ".join(v.problems())
                 for r in report.rows if r.row.binding for v in r.views if v.problems()]
     if problems:
         out += ["", "## Failures and missing corners", ""] + problems
     return "\n".join(out) + "\n"
+
+
+def _beside_library(spec: Specification, report: CellReport) -> list[str]:
+    """The Monte Carlo rows run again on the micro-binned library (section 4): printed, gating nothing."""
+    rows = []
+    for r in report.rows:
+        for v in r.views:
+            for c in v.beside:
+                for m in c.measurements:
+                    within = r.row.limit.passes(m.value)
+                    rows.append([r.row.id, v.view, _with_beside(r, m), r.row.limit.text, *_run_cells(m),
+                                 "within the limit" if within else "ABOVE the limit (gates nothing)"])
+    if not rows and not any(r.row.id in spec.models.beside_rows for r in report.rows):
+        return []
+    out = ["", f"## Beside: the micro-binned library ({spec.models.beside})", "",
+           "The specification (section 4) runs the offset Monte Carlo rows on this library too; it adds "
+           "mismatch terms the combined library does not model. These figures are printed and gate nothing; "
+           "where one exceeds the limit, the line says so.", ""]
+    if not rows:
+        return out + ["Not run: no record of this cell on the micro-binned library."]
+    return out + _table(("row", "view", "figure", "limit", "bench", "corner", "models", "library", "temp",
+                         "seed", "runs", "commit", "against the limit"), rows)
+
+
+def _conditions(report: CellReport) -> list[str]:
+    """The load and the conditions each bench wrote into its records (distinct texts only)."""
+    loads = sorted({b.units["load"] for b in report.records if "load" in b.units})
+    notes: dict[str, set[str]] = {}
+    for b in report.records:
+        if "notes" in b.units:
+            notes.setdefault(b.run.bench, set()).add(b.units["notes"])
+    if not loads and not notes:
+        return []
+    out = ["", "## Bench conditions", ""]
+    if loads:
+        out += ["Amplifier load, as every circuit record names it (specification, section 2):", ""]
+        out += [f"- {text}" for text in loads] + [""]
+    out += _table(("bench", "conditions (from the records)"),
+                  [(bench, text) for bench in sorted(notes) for text in sorted(notes[bench])])
+    return out
 
 
 def _bias_and_crosschecks(report: CellReport) -> list[str]:

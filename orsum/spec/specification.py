@@ -148,6 +148,20 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class ModelLibraries:
+    """Section 4's model libraries, as paths inside the kit (sky130A/...)."""
+    judged: str                 # every figure is judged on this library (the combined one)
+    beside: str                 # the Monte Carlo rows are also run on this one, printed beside
+    beside_rows: tuple[str, ...]  # rows run on `beside` too (σ_os, σ_os,cmp); gates nothing
+
+    def tag(self, library: str) -> str:
+        """Short name of a library: the folder under libs.tech (combined, ngspice)."""
+        if library not in (self.judged, self.beside):
+            raise SpecError(f"model library {library!r} is neither {self.judged} nor {self.beside}")
+        return Path(library).parts[1]
+
+
+@dataclass(frozen=True)
 class MonteCarlo:
     section_suffix: str         # "_mm": the kit's local-mismatch sections
     short_runs_min: int         # short form (CI)
@@ -196,6 +210,7 @@ class Specification:
     operating_point: OperatingPoint
     rows: tuple[SpecRow, ...]
     corners: tuple[Corner, ...]
+    models: ModelLibraries
     monte_carlo: MonteCarlo
     extraction: Extraction
     proofs: tuple[Proof, ...]
@@ -409,7 +424,20 @@ def _rows(lines: list[str]) -> tuple[SpecRow, ...]:
 
 
 # ------------------------------------------------------------------------------------------- section 4
-def _corners(lines: list[str]) -> tuple[tuple[Corner, ...], MonteCarlo, Extraction]:
+def _models(text: str, where: str) -> ModelLibraries:
+    judged = _search(r"^Models: the kit's combined model library \((libs\.tech/[\w./]+\.lib\.spice)\b", text,
+                     where).group(1)
+    m = _search(r"The offset Monte Carlo rows \(([^)]*)\) are also run on the kit's original micro-binned "
+                r"library \((libs\.tech/[\w./]+\.lib\.spice)\)", text, where)
+    _search(r"printed beside and gate nothing", text, where)
+    _search(r"A datasheet names the library of every figure", text, where)
+    rows = tuple(r.strip() for r in m.group(1).split(", "))      # "σ_os,cmp" holds a comma of its own
+    if judged == m.group(2):
+        raise SpecError(f"{where}: the judged and the beside model library are the same file")
+    return ModelLibraries(judged=judged, beside=m.group(2), beside_rows=rows)
+
+
+def _corners(lines: list[str]) -> tuple[tuple[Corner, ...], ModelLibraries, MonteCarlo, Extraction]:
     where = "section 4"
     corners: list[Corner] = []
     for name, models, temp, supply in _table(lines, ("corner", "models", "temperature", "supply"), where):
@@ -425,8 +453,10 @@ def _corners(lines: list[str]) -> tuple[tuple[Corner, ...], MonteCarlo, Extracti
     bullets = _bullets(lines)
     mc_text = [b for b in bullets if b.startswith("Monte Carlo")]
     ex_text = [b for b in bullets if b.startswith("Extraction")]
-    if len(mc_text) != 1 or len(ex_text) != 1:
-        raise SpecError(f"{where}: expected one Monte Carlo and one Extraction item, got {bullets}")
+    model_text = [b for b in bullets if b.startswith("Models")]
+    if len(mc_text) != 1 or len(ex_text) != 1 or len(model_text) != 1:
+        raise SpecError(f"{where}: expected one Models, one Monte Carlo and one Extraction item, got {bullets}")
+    models = _models(model_text[0], where)
     mc_t, ex_t = mc_text[0], ex_text[0]
     suffix = _search(r"the kit's \*(_\w+) sections", mc_t, where).group(1)
     short = int(_search(r"short form in CI at least (\d+) runs", mc_t, where).group(1))
@@ -444,7 +474,7 @@ def _corners(lines: list[str]) -> tuple[tuple[Corner, ...], MonteCarlo, Extracti
     ex = Extraction(tool=tool, coupling_cthresh=cthresh, resistance=resistance, interconnect=interconnect,
                     paired_corners=tuple(c.name for c in corners), gating_views=("extracted_rc",),
                     reported_views=("extracted_c",))
-    return tuple(corners), mc, ex
+    return tuple(corners), models, mc, ex
 
 
 # ------------------------------------------------------------------------------------- sections 5, 7, 9
@@ -534,15 +564,18 @@ def parse_specification(text: str) -> Specification:
         if not sections[number][0].startswith(title):
             raise SpecError(f"section {number} is titled {sections[number][0]!r}, expected {title!r}")
     edition = _search(r"^Edition (\w+)\.", text, "preamble", re.M).group(1)
-    corners, mc, ex = _corners(sections["4"][1])
+    corners, models, mc, ex = _corners(sections["4"][1])
     proofs = _proofs(sections["5"][1])
     faults = _faults(sections["7"][1])
     rows = _rows(sections["3"][1])
+    for r in models.beside_rows:
+        if r not in {row.id for row in rows} or not any(row.id == r and row.scope.monte_carlo for row in rows):
+            raise SpecError(f"section 4: {r!r} is run on the micro-binned library but is not a Monte Carlo row")
     sec3 = " ".join(sections["3"][1])
     _search(r"Every binding row is met at schematic level and again after parasitic extraction", sec3,
             "section 3")
     return Specification(edition=edition, operating_point=_operating_point(sections["2"][1]), rows=rows,
-                         corners=corners, monte_carlo=mc, extraction=ex, proofs=proofs, faults=faults,
+                         corners=corners, models=models, monte_carlo=mc, extraction=ex, proofs=proofs, faults=faults,
                          inventory=_inventory(sections["9"][1], proofs, faults),
                          signoff_views=("schematic",) + ex.gating_views)
 

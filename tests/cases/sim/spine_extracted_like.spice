@@ -1,7 +1,8 @@
 * Hand-written stand-in for an R+C extracted netlist of the provisional spine (not produced by Magic):
 * the devices of spine_provisional.spice written the way Magic's ext2spice writes them (lower-case
 * w/l, source/drain geometry ad/as/pd/ps, split nodes with dotted and '#' names), series wire
-* resistances and coupling/ground capacitances. Used to prove the benches run on an extracted view.
+* resistances and coupling/ground capacitances. It shows that the benches accept a netlist in that form;
+* the benches on the real Magic extraction run in `make benches`.
 .subckt spine VDD VSS INP INN CLK OUTP OUTN
 X0 INP.t0 CLK.t0 SP.t0 VSS.t0 sky130_fd_pr__nfet_01v8 ad=1.16 pd=9.16 as=0.58 ps=4.58 w=8 l=0.15 nf=2
 X1 SP.t1 VSS.t1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -7,6 +7,13 @@ from __future__ import annotations
 
 from orsum.sim.results import BenchResult, Run
 
+JUDGED = "libs.tech/combined/sky130.lib.spice"
+BESIDE = "libs.tech/ngspice/sky130.lib.spice"
+# Unit of every figure these cases write (a judged figure without a unit fails the check).
+UNITS = {"I_frames_A": "A", "I_op_A": "A", "A_v_dB": "dB", "f_3dB_Hz": "Hz", "v_n_V_per_rtHz": "V/√Hz",
+         "sigma_os_upper95_V": "V", "sigma_os_V": "V", "sigma_os_upper95_1s_V": "V", "area_mm2": "mm²",
+         "v_n_rms_V": "V"}
+
 CORNERS = {"typical": ("tt", 27.0), "slow extreme": ("ss", 125.0), "fast extreme": ("ff", -40.0)}
 CIRCUIT_VIEWS = ("schematic", "extracted_rc", "extracted_c")
 
@@ -26,7 +33,8 @@ ROWS = {"I_slice": ("frames", "I_frames_A"), "A_v": ("ac", "A_v_dB"), "f_3dB": (
 
 def record(bench: str, corner: str, view: str, figures: dict[str, float], cell: str = "spine",
            models: str | None = None, temp_c: float | None = None, vdd: float = 1.8,
-           seed: int | None = None, runs: int | None = None, commit: str = "case0") -> BenchResult:
+           seed: int | None = None, runs: int | None = None, commit: str = "case0",
+           library: str = JUDGED) -> BenchResult:
     base, temp = CORNERS.get(corner, ("tt", 27.0))
     mc = bench in ("mc", "cmp_mc")
     if models is None:
@@ -36,14 +44,14 @@ def record(bench: str, corner: str, view: str, figures: dict[str, float], cell: 
     if runs is None:
         runs = 50 if mc else 1
     run = Run(bench=bench, corner=corner, models=models, temp_c=temp if temp_c is None else temp_c, vdd=vdd,
-              view=view, seed=seed, runs=runs, commit=commit)
-    return BenchResult(cell=cell, run=run, figures=dict(figures))
+              view=view, seed=seed, runs=runs, commit=commit, library=library)
+    return BenchResult(cell=cell, run=run, figures=dict(figures), units={k: UNITS[k] for k in figures if k in UNITS})
 
 
 def layout_record(area_mm2: float = LAYOUT["area_mm2"], cell: str = "spine") -> BenchResult:
     run = Run(bench="layout", corner="typical", models="-", temp_c=27.0, vdd=1.8, view="layout", seed=None,
-              runs=1, commit="case0")
-    return BenchResult(cell=cell, run=run, figures={"area_mm2": area_mm2})
+              runs=1, commit="case0", library="-")
+    return BenchResult(cell=cell, run=run, figures={"area_mm2": area_mm2}, units={"area_mm2": "mm²"})
 
 
 def spine_records(set_figure: dict[tuple[str, str, str], dict[str, float]] | None = None,

@@ -4,7 +4,7 @@ A channel mixes the RF input with a shifted PRBS, averages N samples on MIM capa
 in a low-noise differential baseband amplifier; a StrongARM comparator sits beside it. The project holds a
 numpy model of the receiver and the transistor-level channel, generated from typed Python dataclasses
 into SPICE, GDS (gdstk) and LEF, with ngspice benches and Magic / KLayout / Netgen sign-off, all judged
-against `docs/specification.md` (a byte copy of the specification).
+against `docs/specification.md` (a byte copy of the Orsum PRBS receiver channel specification).
 
 ## The two commands
 
@@ -13,48 +13,64 @@ On a fresh machine of this kind (ngspice, Magic, Netgen, KLayout on PATH, the sk
 
 ```
 make run     # main job: installs dependencies, writes views, runs sign-off and every bench, datasheets,
-             # the unmet list and the model report
+             # the unmet list and the model report, all under build/
 make test    # the main job, then the test suite, the met-rows gate and the unmet list (what CI runs)
 ```
 
 `.ci/run` checks the tools and calls `make test`. Both commands install what they need themselves: the
-Python dependencies that `pyproject.toml` names (numpy, gdstk, pytest, klayout); the checkout itself is put on
-`PYTHONPATH`.
+Python packages that `pyproject.toml` names (numpy, gdstk; for the tests and reports pytest, klayout,
+matplotlib). Python 3.11 or newer is needed (the set-up reads `pyproject.toml` with `tomllib`); the
+checkout itself is put on `PYTHONPATH`, nothing is installed from it.
+
+`JOBS` (default: the machine's core count, `nproc`) sets how many ngspice, Magic or KLayout processes run
+at once; each ngspice run uses one thread. Both commands print each stage's wall time at the end. Measured
+wall times are in the closing notes of the issues that changed them (the run of each is named there).
 
 ## Other targets
 
 | target | what it does |
 |---|---|
-| `make views CELL=spine` | `build/spine/spine.{spice,gds,lef}` from the cell's dataclass |
-| `make publish` | copy the small views (schematic SPICE, LVS-extracted SPICE, LEF) to `views/<cell>/`, which are committed; a test fails when they differ from what the flow writes |
-| `make signoff` | Magic drc(full), KLayout sky130A_mr.drc (FEOL, BEOL, off-grid, floating metal), Magic extraction (LVS, C, R+C), Netgen LVS with port order; reports under `build/<cell>/signoff/` |
-| `make benches` | op, frames (supply current over whole frames with CLK at f_CLK), ac, noise, Monte Carlo offset, transient cross-checks, at the three corners, on the schematic and both extractions |
-| `make datasheet` | `docs/datasheets/<cell>.md`, every figure with the run that made it |
-| `make unmet` | the one list of unmet rows, cells, benches, proofs and faults (`UNMET ...` lines, then a count) |
+| `make views CELL=spine` | `build/spine/spine.{spice,gds,lef}` from the cell's dataclass; an unknown cell fails. `CELL` (one cell) or `CELLS` (a list) narrows every target below; by default every cell |
+| `make signoff` | Magic drc(full), KLayout sky130A_mr.drc (FEOL, BEOL, off-grid, floating metal), Magic extraction (LVS, C, R+C), Netgen LVS with port order; reports under `build/<cell>/signoff/`, each failed gate's reason on the console. An earlier run's extracted netlists are deleted first |
+| `make benches` | op, frames (supply current over whole frames with CLK at f_CLK), ac, noise, Monte Carlo offset (and again on the micro-binned model library, printed beside), transient cross-checks, at the three corners, on the schematic and both extractions. The benches refuse an extraction that the last sign-off did not pass or that belongs to other views |
+| `make datasheet` | `build/docs/datasheets/<cell>.md`, every figure with the run and model library that made it |
+| `make unmet` | the one list of unmet rows, cells, benches, proofs and faults (`UNMET ...` lines, then a count), from the built cells' results only |
 | `make metgate` / `make metrecord` | fail if a row recorded as met is now missed / add newly met rows to the record |
+| `make model` | the numpy model's report `build/docs/model-report.md` with its plots in `build/docs/model/` |
+| `make publish` | explicit only: copy the schematic SPICE and LEF of each cell to `views/<cell>/`, the datasheets to `docs/datasheets/`, the model report and plots to `docs/`; then commit them |
 | `make spec` | copy the specification from `../shared/spec/` into `docs/specification.md` |
-| `make model` | the numpy model's report `docs/model-report.md` with its plots in `docs/model/`: eq. 3.4 recomputed by Monte Carlo for N = 7 and 15, eq. 3.10 against Monte Carlo, condition numbers, the source document's errata |
+
+## What is committed and what is regenerated
+
+Committed (specification, section 6): sources; per cell the schematic SPICE and the LEF
+(`views/<cell>/`); the datasheets (`docs/datasheets/`); the model report and its plots; the registry of
+built items (`orsum/spec/built.toml`) and the record of rows once met (`orsum/spec/met_rows.json`).
+Tests hold the committed views equal to the generated ones and the committed reports' figures equal to
+the build's (git commit names aside), so a stale copy fails CI until `make publish` is run and committed.
+
+Regenerated on every run and never committed (all under `build/`): GDS, every extraction output (the
+LVS-extracted and parasitic netlists included), waveforms, logs, run folders, bench records and the
+reports as built. A run leaves `git status` clean.
 
 ## Layout of the code
 
 ```
-orsum/pdk       kit facts (paths, layers, rules), each with where it was read
-orsum/devices   MOSFET, MIM capacitor and poly resistor dataclasses, their SPICE lines and gdstk drawings
-orsum/layout    layout primitives: grid-checked builder, vias, taps, generator-side rule checks
-orsum/cells     cells (spine) as dataclasses, their netlists and layouts
-orsum/views     SPICE / GDS / LEF writers (atomic)
-orsum/sim       ngspice runner, corners, the result record every bench writes
-orsum/benches   one module per bench, and the suite that runs them per corner
-orsum/signoff   Magic DRC, KLayout DRC, extraction, Netgen LVS: one Verdict type; flow.py runs them all
-orsum/spec      specification parser, row check, unmet list, met-rows record, datasheet writer
-tests/          cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (deliberate bugs)
+orsum/pdk            kit facts (paths, layers, rules, the two model libraries), each with where it was read
+orsum/devices        MOSFET, MIM capacitor and poly resistor dataclasses, their SPICE lines and gdstk drawings
+orsum/layout         layout primitives: grid-checked builder, vias, taps, generator-side rule checks
+orsum/cells          cells (spine) as dataclasses, their netlists and layouts; the registry of cells
+orsum/views          SPICE / GDS / LEF writers (atomic)
+orsum/netlist_text   the one reader of SPICE text (logical lines, tokens, .subckt definitions)
+orsum/sim            ngspice runner, corners, the result record every bench writes
+orsum/benches        one module per bench, and the suite that runs them per corner
+orsum/signoff        Magic DRC, KLayout DRC, extraction, Netgen LVS: one Verdict type; flow.py runs them all
+orsum/spec           specification parser, row check, unmet list, met-rows record, datasheet writer
+orsum/model          the numpy model, its agreement check and its report
+tests/               cases/ (inputs the project writes), faults/ (deliberate bugs, applied to copies)
 ```
 
-## What is committed and what is not
-
-Committed: sources, `views/<cell>/` (SPICE, LVS-extracted SPICE, LEF), `docs/datasheets/<cell>.md`,
-`orsum/spec/built.toml` (which inventory items are built) and `orsum/spec/met_rows.json` (rows once met).
-Never committed: GDS, waveforms, extraction output, logs and run folders (all under `build/`).
+Files taken from elsewhere would go to `tests/fixtures/`; no test uses one yet, so the folder does not
+exist.
 
 ## The model
 
@@ -67,4 +83,6 @@ whole frames. Its report, with every figure's run: `docs/model-report.md`.
 
 - `spine` — two NMOS sampling switches onto 14 x 14 um MIM capacitors and a resistively loaded NMOS
   differential pair with its own bias (poly resistor into a diode-connected NMOS, mirrored into the tail).
-  Input common mode 0.9 V, set by the driving source. Figures, with the run behind each: `docs/datasheets/spine.md`.
+  Input common mode 0.9 V, set by the driving source. Its amplifier is a first cut loaded by a stand-in
+  for the comparator, so all its figures are partial. Figures, with the run behind each:
+  `docs/datasheets/spine.md`.
