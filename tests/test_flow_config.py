@@ -2,7 +2,9 @@
 extraction is made, and the conditions the benches apply (load, frequencies, clock, Monte Carlo counts)."""
 from __future__ import annotations
 
+import os
 import re
+import subprocess
 from pathlib import Path
 
 from orsum.benches import frames
@@ -53,3 +55,34 @@ def test_extraction_is_coupling_c_and_extresist_as_the_specification_says():
     for line in ("extract do resistance", "extresist all", "ext2spice cthresh 0", "ext2spice extresist on"):
         assert line in rc, line
     assert "ext2spice cthresh 0" in c_only and "extresist" not in c_only
+
+
+# ------------------------------------------------------------------------------------------ Makefile
+def _make(*args: str, cwd: Path = REPO) -> subprocess.CompletedProcess:
+    return subprocess.run(["make", "--no-print-directory", *args], cwd=cwd, capture_output=True, text=True)
+
+
+def test_make_knows_every_registered_cell():
+    from orsum.cells.registry import CELLS
+    text = (REPO / "Makefile").read_text()
+    (line,) = [x for x in text.splitlines() if x.startswith("ALL_CELLS")]
+    assert line.split(":=")[1].split() == sorted(CELLS)
+
+
+def test_make_views_takes_cell_and_an_unknown_cell_fails(tmp_path):
+    dry = _make("-n", "views", "CELL=spine")
+    assert dry.returncode == 0 and "--cell $c" in dry.stdout and "for c in spine;" in dry.stdout
+    bad = _make("views", "CELL=nokit", f"BUILD={tmp_path}")
+    assert bad.returncode != 0 and "unknown cell 'nokit'" in bad.stderr
+    assert not (tmp_path / "spine").exists()
+
+
+def test_make_jobs_defaults_to_the_core_count():
+    dry = _make("-n", "benches")
+    assert f"--jobs {len(os.sched_getaffinity(0))} " in dry.stdout
+    assert "--jobs 3 " in _make("-n", "benches", "JOBS=3").stdout
+
+
+def test_make_reads_only_the_built_cells_results():
+    dry = _make("-n", "unmet")
+    assert "--results build/spine/results" in dry.stdout and "--results build " not in dry.stdout + " "

@@ -52,7 +52,7 @@ class BenchSetup:
     input_cm_V: float | None = None  # input common mode; None: the cell's own (orsum.cells.registry)
     cmp_load_w_um: float = 4.0       # placeholder comparator input device
     cmp_load_l_um: float = 0.15
-    spec_path: Path | None = None    # None: docs/specification.md
+    spec_path: Path | None = None    # None: the project's copy of the specification
 
     def __post_init__(self) -> None:
         object.__setattr__(self, "netlist", Path(self.netlist).resolve())

@@ -1,6 +1,6 @@
 """Facts about the sky130A kit that every other module reads from here, each with where it was read.
 
-Nothing in this file is a specification limit: limits live only in docs/specification.md.
+Nothing in this file is a specification limit: limits live only in the specification.
 """
 from __future__ import annotations
 

@@ -2,7 +2,7 @@
 
 Nothing is restated here: corner names, model sections, temperatures, supply, the Monte Carlo section
 suffix and run counts, and the bench conditions (amplifier load of section 2, the frequencies named in
-the rows of section 3) all come from orsum.spec.specification, which parses docs/specification.md.
+the rows of section 3) all come from orsum.spec.specification, which parses the specification's copy.
 A specification that cannot be read raises; there is no fallback table.
 """
 from __future__ import annotations

@@ -23,8 +23,10 @@ matplotlib). Python 3.11 or newer is needed (the set-up reads `pyproject.toml` w
 checkout itself is put on `PYTHONPATH`, nothing is installed from it.
 
 `JOBS` (default: the machine's core count, `nproc`) sets how many ngspice, Magic or KLayout processes run
-at once; each ngspice run uses one thread. Both commands print each stage's wall time at the end. Measured
-wall times are in the closing notes of the issues that changed them (the run of each is named there).
+at once; each ngspice run uses one thread. Both commands print each stage's wall time at the end.
+Measured on this machine kind from a clean clone at commit b52ccf2 (the docs at 4cf9c9e), with the run
+held to two cores (`taskset`, so JOBS=2): `make run` 8.4 min (the benches 8.0 of it), `make test` 16.8 min
+(pytest 8.4 of it). With eight cores and JOBS=6, `make run` took 4.7 min.
 
 ## Other targets
 
