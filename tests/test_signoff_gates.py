@@ -28,6 +28,9 @@ from orsum.signoff.spice import library_subckts, parse_subckts
 from orsum.signoff.verdict import Verdict, term_passes
 
 CASES = Path(__file__).parent / "cases" / "signoff"
+# A clean KLayout report kept from a real run of the kit deck (its lyrdb format is XML): the stand-in
+# klayout copies it to the report path the wrapper asks for.
+KLAYOUT_CLEAN = "klayout_clean_report.xml"
 
 
 def failed(terms: dict) -> set[str]:
@@ -244,7 +247,7 @@ def test_magic_truncated_or_garbled_report_fails(on_path, gds, tmp_path, garble)
 
 def lyrdb_without(tmp_path: Path, drop) -> Path:
     """The kept clean report with every rule category whose name `drop` accepts removed."""
-    tree = ET.parse(CASES / "klayout_clean.lyrdb")
+    tree = ET.parse(CASES / KLAYOUT_CLEAN)
     cats = tree.getroot().find("categories")
     removed = [c for c in cats.findall("category") if drop(c.findtext("name"))]
     assert removed
@@ -263,7 +266,7 @@ def stand_in_klayout(folder: Path, report: Path) -> None:
 
 
 def test_kept_klayout_report_passes(on_path, gds, tmp_path):
-    stand_in_klayout(on_path, CASES / "klayout_clean.lyrdb")
+    stand_in_klayout(on_path, CASES / KLAYOUT_CLEAN)
     v = run_klayout_drc(gds, "clean", tmp_path / "run")
     assert v.passed, (v.terms, v.messages)
 

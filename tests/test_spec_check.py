@@ -1,7 +1,6 @@
 """The specification check: limit edges, corners, worst-case aggregation, missing and garbled records."""
 from __future__ import annotations
 
-import importlib.util
 import json
 from pathlib import Path
 
@@ -11,10 +10,7 @@ from orsum.sim.results import BenchResult, ResultError
 from orsum.spec.check import (CELL_ROWS, CellClaim, CheckError, check_cell, load_results)
 from orsum.spec.specification import load_specification
 
-_p = Path(__file__).parent / "cases" / "spec" / "records.py"
-_s = importlib.util.spec_from_file_location("spec_case_records", _p)
-R = importlib.util.module_from_spec(_s)
-_s.loader.exec_module(R)
+from cases.spec import records as R      # the case records (tests/cases/spec/records.py)
 
 SPEC = load_specification()
 CORNERS = tuple(R.CORNERS)

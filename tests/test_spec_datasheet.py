@@ -1,17 +1,11 @@
 """The per-cell datasheet: limits, worst values with their runs, verdicts, per-corner table."""
 from __future__ import annotations
 
-import importlib.util
-from pathlib import Path
-
 from orsum.spec import datasheet
 from orsum.spec.check import check_cell
 from orsum.spec.specification import load_specification
 
-_p = Path(__file__).parent / "cases" / "spec" / "records.py"
-_s = importlib.util.spec_from_file_location("spec_case_records", _p)
-R = importlib.util.module_from_spec(_s)
-_s.loader.exec_module(R)
+from cases.spec import records as R      # the case records (tests/cases/spec/records.py)
 
 SPEC = load_specification()
 

@@ -6,7 +6,6 @@ their limits on each side."""
 from __future__ import annotations
 
 import dataclasses
-import importlib.util
 import json
 from pathlib import Path
 
@@ -23,10 +22,7 @@ from orsum.spec.metrecord import MetEntry, gate
 from orsum.spec.registry import Item
 from orsum.spec.specification import SpecError, load_specification, parse_specification
 
-_p = Path(__file__).parent / "cases" / "spec" / "records.py"
-_s = importlib.util.spec_from_file_location("spec_case_records", _p)
-R = importlib.util.module_from_spec(_s)
-_s.loader.exec_module(R)
+from cases.spec import records as R      # the case records (tests/cases/spec/records.py)
 
 SPEC = load_specification()
 CORNERS = tuple(R.CORNERS)

@@ -1,9 +1,7 @@
 """The committed record of met rows and its gate: a recorded row now missed fails."""
 from __future__ import annotations
 
-import importlib.util
 import json
-from pathlib import Path
 
 import pytest
 
@@ -12,10 +10,7 @@ from orsum.spec.check import CheckError
 from orsum.spec.metrecord import DEFAULT_RECORD, MetEntry, gate, read_record, update
 from orsum.spec.specification import load_specification
 
-_p = Path(__file__).parent / "cases" / "spec" / "records.py"
-_s = importlib.util.spec_from_file_location("spec_case_records", _p)
-R = importlib.util.module_from_spec(_s)
-_s.loader.exec_module(R)
+from cases.spec import records as R      # the case records (tests/cases/spec/records.py)
 
 SPEC = load_specification()
 

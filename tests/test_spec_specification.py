@@ -1,19 +1,13 @@
 """The specification parser: values equal the specification's, a garbled specification fails."""
 from __future__ import annotations
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from orsum.spec import check
 from orsum.spec.specification import (DEFAULT_SPEC, REPO_ROOT, SpecError, load_specification,
                                       parse_specification)
 
-_p = Path(__file__).parent / "cases" / "spec" / "records.py"
-_s = importlib.util.spec_from_file_location("spec_case_records", _p)
-R = importlib.util.module_from_spec(_s)
-_s.loader.exec_module(R)
+from cases.spec import records as R      # the case records (tests/cases/spec/records.py)
 
 TEXT = DEFAULT_SPEC.read_text(encoding="utf-8")
 SHARED = REPO_ROOT.parent / "shared" / "spec" / "channel-specification.md"

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import dataclasses
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -13,10 +12,7 @@ from orsum.spec import unmet
 from orsum.spec.registry import load_registry
 from orsum.spec.specification import REPO_ROOT, load_specification
 
-_p = Path(__file__).parent / "cases" / "spec" / "records.py"
-_s = importlib.util.spec_from_file_location("spec_case_records", _p)
-R = importlib.util.module_from_spec(_s)
-_s.loader.exec_module(R)
+from cases.spec import records as R      # the case records (tests/cases/spec/records.py)
 
 SPEC = load_specification()
 # The cases judge the list's logic on a registry with nothing built; the committed registry is read by
