@@ -119,6 +119,21 @@ def parse_subckts(text: str, where: str = "netlist") -> dict[str, Subckt]:
     return found
 
 
+def outside_subckts(text: str) -> list[str]:
+    """Element lines (not dot-commands) that stand outside every .subckt ... .ends block."""
+    out: list[str] = []
+    depth = 0
+    for _, line in logical_lines(text):
+        low = line.lower()
+        if low.startswith(".subckt"):
+            depth += 1
+        elif low.startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and not line.startswith("."):
+            out.append(line)
+    return out
+
+
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)$")
 _SCALE = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 

@@ -267,3 +267,10 @@ def test_hung_ngspice_fails_the_load_check(tiny_gds, tmp_path, monkeypatch, shor
     assert e.verdict.terms["lvs_netlist"] == "ok" and e.verdict.terms["exit_status"] == 0
     assert e.verdict.terms["lvs_ngspice"].startswith("ngspice stopped by the hang guard"), e.verdict.terms
     assert not e.verdict.passed
+
+
+def test_outside_subckts_names_element_lines_between_blocks_only():
+    from orsum.signoff.spice import outside_subckts
+    text = "* title\nR9 a b 1\n.subckt c a b\nR1 a b 1\n.ends\n.param x=1\nC9 a 0 1f\n"
+    assert outside_subckts(text) == ["R9 a b 1", "C9 a 0 1f"]
+    assert outside_subckts(".subckt c a\nR1 a 0 1\n.ends\n") == []

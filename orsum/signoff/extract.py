@@ -33,7 +33,7 @@ from pathlib import Path
 from orsum.pdk.sky130 import magicrc, model_library
 from orsum.signoff.runner import (check_cell_name, find_tool, gds_input_terms, kit_path, locate_tool,
                                   magic_status, record, remove_old, run_tool, tool_env, verdict_path)
-from orsum.signoff.spice import (Subckt, library_subckts, logical_lines, parse_subckts, spice_number,
+from orsum.signoff.spice import (Subckt, library_subckts, outside_subckts, parse_subckts, spice_number,
                                  subckt_instances)
 from orsum.signoff.verdict import OK, SignoffError, Term, Verdict
 
@@ -151,7 +151,7 @@ def check_netlist(path: Path, cell: str, library: dict[str, Subckt]
         return {"netlist": str(exc), "devices": "not checked", "negative_parasitics": "not checked"}, \
             messages, None
     top = subs.get(cell.lower())
-    outside = _elements_outside_subckts(text)
+    outside = outside_subckts(text)
     if top is None:
         terms["netlist"] = f"no .subckt {cell} in {path}"
     elif not top.ports:
@@ -167,20 +167,6 @@ def check_netlist(path: Path, cell: str, library: dict[str, Subckt]
     terms["negative_parasitics"] = len(negatives)
     messages.extend(negatives[:20])
     return terms, messages, (top.ports if top is not None else None)
-
-
-def _elements_outside_subckts(text: str) -> list[str]:
-    out: list[str] = []
-    depth = 0
-    for line in logical_lines(text):
-        low = line.lower()
-        if low.startswith(".subckt"):
-            depth += 1
-        elif low.startswith(".ends"):
-            depth -= 1
-        elif depth == 0 and not line.startswith("."):
-            out.append(line)
-    return out
 
 
 def _renamed_top(text: str, cell: str, new: str) -> str | None:

@@ -9,7 +9,6 @@ silently (tool facts, ngspice), so names written by the extractor are checked ag
 from __future__ import annotations
 
 import functools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,7 +16,8 @@ from orsum import netlist_text
 from orsum.netlist_text import NetlistError, Subckt
 from orsum.signoff.verdict import SignoffError
 
-__all__ = ["Subckt", "logical_lines", "parse_subckts", "subckt_ports", "spice_number", "library_subckts",
+__all__ = ["Subckt", "logical_lines", "outside_subckts", "parse_subckts", "subckt_ports", "spice_number",
+           "library_subckts",
            "Instance", "subckt_instances"]
 
 
@@ -33,6 +33,14 @@ def parse_subckts(text: str, where: str = "netlist") -> dict[str, Subckt]:
     """Every .subckt of a netlist, keyed by lower-case name (orsum.netlist_text.parse_subckts)."""
     try:
         return netlist_text.parse_subckts(text, where)
+    except NetlistError as exc:
+        raise SignoffError(str(exc)) from exc
+
+
+def outside_subckts(text: str) -> list[str]:
+    """Element lines outside every .subckt block (orsum.netlist_text.outside_subckts)."""
+    try:
+        return netlist_text.outside_subckts(text)
     except NetlistError as exc:
         raise SignoffError(str(exc)) from exc
 
