@@ -4,7 +4,7 @@
 # and its plots) are refreshed only by `make publish`, so a run leaves `git status` clean.
 
 PY        ?= python3
-ALL_CELLS := spine
+ALL_CELLS := amplifier comparator spine
 CELL      ?=
 CELLS     ?= $(if $(CELL),$(CELL),$(ALL_CELLS))
 JOBS      ?= $(shell nproc 2>/dev/null || echo 2)
@@ -64,10 +64,12 @@ signoff:
 
 # Every bench at every corner on the schematic and on both extractions (R+C gates, C-only beside it); each
 # (view, corner) is one task, JOBS at once, the costly R+C tasks first. The suite refuses an extraction
-# that the last sign-off did not pass or that belongs to other views.
+# that the last sign-off did not pass or that belongs to other views. The cells run in ALL_CELLS order:
+# the amplifier (loaded by the comparator's views, so every cell is signed off first) before the
+# comparator (whose input common mode is the amplifier's measured output common mode).
 benches:
 	@for c in $(CELLS); do \
-	  $(PY) -m orsum.benches.suite --cell $$c --out $(BUILD)/$$c/results --jobs $(JOBS) \
+	  $(PY) -m orsum.benches.suite --cell $$c --out $(BUILD)/$$c/results --jobs $(JOBS) --build-root $(BUILD) \
 	    --view schematic --netlist $(BUILD)/$$c/$$c.spice \
 	    --view extracted_rc --netlist $(BUILD)/$$c/$$c.pex_rc.spice \
 	    --view extracted_c --netlist $(BUILD)/$$c/$$c.pex_c.spice || exit 1; \

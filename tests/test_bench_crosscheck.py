@@ -15,7 +15,8 @@ EPS = 1e-6
 
 
 @pytest.mark.parametrize("ref", [14.55, -14.55, 2.58e-4, 9.06e-9])
-@pytest.mark.parametrize("max_ratio", [db_ratio(tran.GAIN_TOL_DB), tran.CURRENT_MAX_RATIO, tran.NOISE_MAX_RATIO])
+@pytest.mark.parametrize("max_ratio", [db_ratio(tran.GAIN_TOL_DB), tran.CURRENT_MAX_RATIO, tran.NOISE_MAX_RATIO,
+                                       tran.CIN_MAX_RATIO])
 def test_just_inside_and_just_past_both_sides_both_orders(ref, max_ratio):
     inside_hi, past_hi = ref * max_ratio * (1 - EPS), ref * max_ratio * (1 + EPS)
     inside_lo, past_lo = ref / max_ratio * (1 + EPS), ref / max_ratio * (1 - EPS)
@@ -27,7 +28,8 @@ def test_just_inside_and_just_past_both_sides_both_orders(ref, max_ratio):
         assert not compare("x", b, a, max_ratio).passed
 
 
-@pytest.mark.parametrize("max_ratio", [db_ratio(tran.GAIN_TOL_DB), tran.CURRENT_MAX_RATIO, tran.NOISE_MAX_RATIO])
+@pytest.mark.parametrize("max_ratio", [db_ratio(tran.GAIN_TOL_DB), tran.CURRENT_MAX_RATIO, tran.NOISE_MAX_RATIO,
+                                       tran.CIN_MAX_RATIO])
 def test_factor_two_and_sign_swap_fail(max_ratio):
     ref = 7.3
     for bad in (2 * ref, ref / 2, -ref, -2 * ref):
@@ -46,7 +48,7 @@ def test_degenerate_values_fail():
 
 
 def test_tolerances_catch_a_factor_two():
-    for r in (db_ratio(tran.GAIN_TOL_DB), tran.CURRENT_MAX_RATIO, tran.NOISE_MAX_RATIO):
+    for r in (db_ratio(tran.GAIN_TOL_DB), tran.CURRENT_MAX_RATIO, tran.NOISE_MAX_RATIO, tran.CIN_MAX_RATIO):
         assert r < math.sqrt(2)        # even the one-/two-sided PSD slip (sqrt 2 in density) fails
     assert db_ratio(0.5) == pytest.approx(1.0592537)
 
@@ -61,11 +63,11 @@ def _rec(bench: str, figures: dict) -> BenchResult:
 
 REFS = {
     "op": _rec("op", {"I_supply_A": 2.5e-4}),
-    "ac": _rec("ac", {"A_v_dB": 20 * math.log10(14.0), "A_v_re": 14.0, "A_v_im": -0.04}),
+    "ac": _rec("ac", {"A_v_dB": 20 * math.log10(14.0), "A_v_re": 14.0, "A_v_im": -0.04, "C_in_p_F": 4e-13}),
     "noise": _rec("noise", {"v_n_V_per_rtHz": 9e-9, "v_n_out_V_per_rtHz": 9e-9 * 14.0}),
 }
 GOOD = {"A_v_tran_dB": 20 * math.log10(14.0), "A_v_tran_re": 14.0, "I_tran_A": 2.5e-4,
-        "v_n_tran_V_per_rtHz": 9e-9, "v_n_out_tran_V_per_rtHz": 9e-9 * 14.0}
+        "v_n_tran_V_per_rtHz": 9e-9, "v_n_out_tran_V_per_rtHz": 9e-9 * 14.0, "C_in_tran_F": 4e-13}
 
 
 def _verdicts(fig):
@@ -87,6 +89,9 @@ def test_checks_pass_on_agreeing_figures():
     ({"v_n_tran_V_per_rtHz": 4.5e-9}, "v_n tran vs noise"),
     ({"v_n_tran_V_per_rtHz": 9e-9 * math.sqrt(2)}, "v_n tran vs noise"),          # one-/two-sided slip
     ({"v_n_out_tran_V_per_rtHz": 2 * 9e-9 * 14.0}, "v_n_out tran vs noise"),
+    ({"C_in_tran_F": 8e-13}, "C_in tran vs ac"),                                  # both sides counted
+    ({"C_in_tran_F": 2e-13}, "C_in tran vs ac"),
+    ({"C_in_tran_F": -4e-13}, "C_in tran vs ac"),                                 # current sense swapped
 ])
 def test_checks_catch_each_fault(change, failing):
     verdicts = _verdicts({**GOOD, **change})
@@ -102,9 +107,10 @@ def test_ac_sign_undefined_raises():
 
 
 # ------------------------------------------------------------------------ tran.analyse on synthetic data
-def _synthetic(gain: float, v_n: float, seed: int = 3, sigma_scale: float = 1.0):
+def _synthetic(gain: float, v_n: float, seed: int = 3, sigma_scale: float = 1.0, c_in: float = 4e-13):
     """What the deck writes, made in numpy: a sine at f0 times `gain` plus held white noise of density
-    v_n (the trrandom sizing), through a flat |H| = gain; VDD current constant."""
+    v_n (the trrandom sizing), through a flat |H| = gain; VDD current constant; the INP balun half's
+    branch current that of c_in under half the sine (ngspice's sense: into the source's + node)."""
     t0, t1, f0, fn = 10e-6, 60e-6, 100e3, 10e6
     n = int(round(t1 / tran.TSTEP_S)) + 1
     time_s = np.arange(n) * tran.TSTEP_S
@@ -113,7 +119,10 @@ def _synthetic(gain: float, v_n: float, seed: int = 3, sigma_scale: float = 1.0)
     held = np.repeat(rng.normal(0.0, sigma_scale * v_n / math.sqrt(2 * tran.NT_S), n // per_step + 1), per_step)[:n]
     vin = tran.AMPLITUDE_V * np.sin(2 * math.pi * f0 * time_s) + held
     vd = gain * vin
-    data = {"time": time_s, "v(outp)": 0.9 + vd / 2, "v(outn)": 0.9 - vd / 2, "i(vdd)": np.full(n, -2.5e-4)}
+    w = 2 * math.pi * f0
+    i_branch = -c_in * tran.AMPLITUDE_V / 2 * w * np.cos(w * time_s)
+    data = {"time": time_s, "v(outp)": 0.9 + vd / 2, "v(outn)": 0.9 - vd / 2, "i(vdd)": np.full(n, -2.5e-4),
+            "i(einp)": i_branch}
     hband = {"frequency": np.linspace(5e6, 15e6, 11), "orsum_hm": np.full(11, abs(gain))}
     return tran.analyse(data, hband, t0, t1, f0, fn)
 
@@ -126,6 +135,7 @@ def test_analyse_recovers_gain_current_and_density():
     assert fig["v_n_tran_V_per_rtHz"] == pytest.approx(9e-9, rel=0.1)
     assert fig["v_n_out_tran_V_per_rtHz"] == pytest.approx(9e-9 * 14.0, rel=0.1)
     assert fig["noise_bins"] == 501
+    assert fig["C_in_tran_F"] == pytest.approx(4e-13, rel=1e-6)
 
 
 def test_analyse_sees_sense_swap_and_factor_two_in_density():
@@ -143,16 +153,16 @@ def test_analyse_rejects_malformed_records():
     good = _synthetic(14.0, 9e-9)
     assert good
     t = np.arange(0, 30e-6, tran.TSTEP_S)                   # too short for the window
-    data = {"time": t, "v(outp)": t * 0, "v(outn)": t * 0, "i(vdd)": t * 0}
+    data = {"time": t, "v(outp)": t * 0, "v(outn)": t * 0, "i(vdd)": t * 0, "i(einp)": t * 0}
     hband = {"frequency": np.linspace(5e6, 15e6, 11), "orsum_hm": np.ones(11)}
     with pytest.raises(SimError, match="does not cover"):
         tran.analyse(data, hband, 10e-6, 60e-6, 100e3, 10e6)
     t = np.sort(np.random.default_rng(1).uniform(0, 60e-6, 60001))   # not the uniform grid
-    data = {"time": t, "v(outp)": t * 0, "v(outn)": t * 0, "i(vdd)": t * 0}
+    data = {"time": t, "v(outp)": t * 0, "v(outn)": t * 0, "i(vdd)": t * 0, "i(einp)": t * 0}
     with pytest.raises(SimError, match="uniform"):
         tran.analyse(data, hband, 10e-6, 60e-6, 100e3, 10e6)
     t = np.arange(0, 60e-6 + 1e-12, tran.TSTEP_S)
-    data = {"time": t, "v(outp)": t * 0, "v(outn)": t * 0, "i(vdd)": t * 0}
+    data = {"time": t, "v(outp)": t * 0, "v(outn)": t * 0, "i(vdd)": t * 0, "i(einp)": t * 0}
     narrow = {"frequency": np.linspace(8e6, 12e6, 11), "orsum_hm": np.ones(11)}
     with pytest.raises(SimError, match="band"):
         tran.analyse(data, narrow, 10e-6, 60e-6, 100e3, 10e6)

@@ -31,10 +31,13 @@ from pathlib import Path
 
 import pytest
 
+from orsum.benches import cmp_common
+from orsum.benches import cmp_mc as cmp_mc_bench
+from orsum.benches import cmp_noise as cmp_noise_bench
 from orsum.benches import mc as mc_bench
 from orsum.benches import tran as tran_bench
-from orsum.benches.suite import ORDER
-from orsum.cells.registry import CELLS
+from orsum.benches.suite import CELL_BENCHES, ORDER, view_benches
+from orsum.cells.registry import CELLS, cell_class
 from orsum.spec.specification import Specification, load_specification
 
 REPO = Path(__file__).resolve().parents[1]
@@ -67,6 +70,7 @@ class Expected:
     beside_library: str
     load_F: float
     f_clk_Hz: float
+    f_cmp_Hz: float           # the comparator's clock (section 2: f_s)
     gain_Hz: float
     noise_Hz: float
     mc_runs_min: int
@@ -84,7 +88,7 @@ LITERAL = Expected(
              CornerExpect("fast_extreme", "fast extreme", "ff", "ff_mm", -40.0, 1.8)),
     judged_library="libs.tech/combined/sky130.lib.spice",
     beside_library="libs.tech/ngspice/sky130.lib.spice",
-    load_F=0.5e-12, f_clk_Hz=140e6, gain_Hz=100e3, noise_Hz=10e6, mc_runs_min=50)
+    load_F=0.5e-12, f_clk_Hz=140e6, f_cmp_Hz=20e6, gain_Hz=100e3, noise_Hz=10e6, mc_runs_min=50)
 CORNER_KEYS = tuple(c.key for c in LITERAL.corners)
 
 
@@ -94,6 +98,7 @@ def from_spec(spec: Specification) -> Expected:
                                  c.vdd_V) for c in spec.corners)
     return Expected(corners=corners, judged_library=spec.models.judged, beside_library=spec.models.beside,
                     load_F=spec.operating_point.load_F, f_clk_Hz=spec.operating_point.f_clk_Hz,
+                    f_cmp_Hz=spec.operating_point.comparator_clock_Hz,
                     gain_Hz=spec.row("A_v").scope.at_Hz, noise_Hz=spec.row("v_n").limit.at_Hz,
                     mc_runs_min=spec.monte_carlo.short_runs_min)
 
@@ -121,7 +126,17 @@ BENCHES = {
     "mc": BenchKind("mc", "", False, True, False, mc_bench.DEFAULT_SEED),
     "mc_beside": BenchKind("mc", "-ngspice", True, True, False, mc_bench.DEFAULT_SEED),
     "tran": BenchKind("tran", "", False, False, False, tran_bench.DEFAULT_SEED),
+    # the comparator's benches: clocked at the comparator clock f_s (section 2)
+    "cmp_noise": BenchKind("cmp_noise", "", False, False, True, cmp_noise_bench.DEFAULT_SEED),
+    "cmp_decide": BenchKind("cmp_decide", "", False, False, True, None),
+    "cmp_mc": BenchKind("cmp_mc", "", False, True, True, cmp_mc_bench.DEFAULT_SEED),
+    "cmp_mc_beside": BenchKind("cmp_mc", "-ngspice", True, True, True, cmp_mc_bench.DEFAULT_SEED),
+    "cmp_kickback": BenchKind("cmp_kickback", "", False, False, True, None),
 }
+
+
+def comparator_bench(run: "RunId") -> bool:
+    return run.bench.startswith("cmp_")
 
 
 @dataclass(frozen=True)
@@ -159,9 +174,20 @@ def cells_in(root: Path) -> tuple[str, ...]:
     return tuple(sorted(found))
 
 
+def benches_of(cell: str) -> tuple[str, ...]:
+    """The cell's benches as the suite runs them; a cell folder the registry does not know is held to the
+    amplifier benches' full list (ORDER)."""
+    return CELL_BENCHES.get(cell, ORDER)
+
+
+def clocked_cell(cell: str) -> bool:
+    """The cell has a CLK port (the spine; a cell the registry does not know is taken to have one)."""
+    return cell not in CELLS or "CLK" in cell_class(cell)().ports
+
+
 def every_run(root: Path) -> list[RunId]:
-    return [RunId(cell, view, bench, key) for cell in cells_in(root) for view in VIEWS for bench in BENCHES
-            for key in CORNER_KEYS]
+    return [RunId(cell, view, bench, key) for cell in cells_in(root) for view in VIEWS for bench in benches_of(cell)
+            if cell not in CELLS or bench in view_benches(cell, view) for key in CORNER_KEYS]
 
 
 # ------------------------------------------------------------------------------------------ deck reading
@@ -234,10 +260,18 @@ def check_identity(deck: Deck, run: RunId, corner: CornerExpect) -> list[str]:
     elif m.groups() != (run.kind.title, run.cell, run.view, corner.name):
         problems.append(f"identity: title names {m.groups()}, the folder is "
                         f"{(run.kind.title, run.cell, run.view, corner.name)}")
-    inc = deck.one(r"\.include\s+(\S+)", "identity: .include of the cell's netlist")
+    incs = deck.matching(r"\.include\s+(\S+)")
+    if not incs:
+        return problems + ["identity: no .include of the cell's netlist"]
     want = NETLIST[run.view].format(cell=run.cell)
-    if Path(inc.group(1)).name != want:
-        problems.append(f"identity: the deck includes {inc.group(1)}, the {run.view} netlist is {want}")
+    if Path(incs[0].group(1)).name != want:
+        problems.append(f"identity: the deck includes {incs[0].group(1)}, the {run.view} netlist is {want}")
+    # A cell loaded by the comparator includes the comparator's netlist of the same view, and nothing else.
+    loads = [NETLIST[run.view].format(cell="comparator")] if not clocked_cell(run.cell) else []
+    if run.bench == "cmp_kickback":          # the amplifier drives the comparator: its netlist of the same view
+        loads = [NETLIST[run.view].format(cell="amplifier")]
+    if [Path(m.group(1)).name for m in incs[1:]] != loads:
+        problems.append(f"identity: further includes {[m.group(1) for m in incs[1:]]}, expected {loads}")
     return problems
 
 
@@ -294,8 +328,29 @@ def check_supply(deck: Deck, corner: CornerExpect) -> list[str]:
 
 
 def check_clock(deck: Deck, run: RunId, corner: CornerExpect, exp: Expected) -> list[str]:
+    if not clocked_cell(run.cell):
+        # An amplifier cell has no clock; its load comparator's clock is held static at VDD (the level the
+        # ac bench shows loads the amplifier more).
+        problems = [f"clock: a CLK source in the deck of a cell without a clock: {m.group(0)!r}"
+                    for m in deck.matching(r"vclk\s+clk\b.*", elements=True)]
+        want = corner.vdd_V
+        for m in deck.matching(r"vclkl\s+(\S+)\s+(\S+)\s+(.+)", elements=True):
+            held = re.fullmatch(r"dc\s+(\S+)", m.group(3).strip(), re.I)
+            if (m.group(1).lower(), m.group(2)) != ("clkl", "0") or not held or not same(number(held.group(1)), want):
+                problems.append(f"clock: the load comparator's clock is {m.group(0)!r}, not held at {want:g} V")
+        return problems
     m = deck.one(r"vclk\s+clk\s+0\s+(.+)", "clock: the VCLK source", elements=True)
     spec = m.group(1).strip()
+    f_clock = exp.f_clk_Hz
+    if comparator_bench(run):
+        # the comparator's clock runs at f_s; its DC value is the reset level (0), except in cmp_noise,
+        # whose .noise is biased in the integration phase (CLK high at DC)
+        f_clock = exp.f_cmp_Hz
+        dc = re.match(r"dc\s+(\S+)\s+", spec, re.I)
+        want_dc = corner.vdd_V if run.bench == "cmp_noise" else 0.0
+        if not dc or not same(number(dc.group(1)), want_dc):
+            return [f"clock: the DC value of {spec!r} is not {want_dc:g} V"]
+        spec = spec[dc.end():]
     if not run.kind.clocked:
         held = re.fullmatch(r"dc\s+(\S+)", spec, re.I)
         if not held:
@@ -313,15 +368,46 @@ def check_clock(deck: Deck, run: RunId, corner: CornerExpect, exp: Expected) -> 
     if args[0] != 0.0 or not same(args[1], corner.vdd_V):
         problems.append(f"clock: levels {args[0]:g} to {args[1]:g} V, not 0 to {corner.vdd_V:g} V")
     # The period is printed to 7 significant digits.
-    if not same(args[6], 1.0 / exp.f_clk_Hz, rel=1e-6):
-        problems.append(f"clock: period {args[6]:.7g} s is not 1/f_CLK = {1.0 / exp.f_clk_Hz:.7g} s")
+    if not same(args[6], 1.0 / f_clock, rel=1e-6):
+        name = "f_s" if comparator_bench(run) else "f_CLK"
+        problems.append(f"clock: period {args[6]:.7g} s is not 1/{name} = {1.0 / f_clock:.7g} s")
     return problems
 
 
-def check_load(deck: Deck, exp: Expected) -> list[str]:
+def check_comparator_load(deck: Deck, run: RunId, exp: Expected) -> list[str]:
+    """The comparator's outputs carry the bench's stated next-stage load; in the kickback bench the
+    amplifier's outputs (the comparator's inputs) carry the specification's amplifier load."""
+    want = {("cloadp", "outp"): cmp_common.OUTPUT_LOAD_F, ("cloadn", "outn"): cmp_common.OUTPUT_LOAD_F}
+    if run.bench == "cmp_kickback":
+        want.update({("cloadap", "inp"): exp.load_F, ("cloadan", "inn"): exp.load_F})
+    got = {(c.group(1).lower(), c.group(2).lower()): c for c in
+           deck.matching(r"(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)", elements=True)}
+    problems = []
+    for key, value in want.items():
+        c = got.pop(key, None)
+        if c is None:
+            problems.append(f"load: no capacitor {key[0].upper()} from {key[1]} to vss")
+        elif c.group(3).lower() != "vss" or not same(number(c.group(4)), value):
+            problems.append(f"load: {c.group(0)!r} is not {value:g} F to vss")
+    problems += [f"load: an unexpected capacitor {c.group(0)!r}" for c in got.values()]
+    return problems
+
+
+def check_load(deck: Deck, exp: Expected, run: RunId | None = None) -> list[str]:
+    if run is not None and comparator_bench(run):
+        return check_comparator_load(deck, run, exp)
     caps = deck.matching(r"(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)", elements=True)
     got = {}
     problems = []
+    if run is not None and not clocked_cell(run.cell):
+        # the amplifier cell is loaded by the comparator cell's own netlist, with its inputs on the outputs
+        xl = deck.matching(r"(xload)\s+(.*)\s+(\S+)", elements=True)
+        if len(xl) != 1 or xl[0].group(3).lower() != "comparator":
+            problems.append("load: no single comparator instance XLOAD on the outputs")
+        elif not {"outp", "outn"} <= set(xl[0].group(2).lower().split()):
+            problems.append(f"load: the comparator {xl[0].group(0)!r} is not on outp and outn")
+        if deck.matching(r"xcmp[pn]\s.*", elements=True):
+            problems.append("load: the stand-in gate pair is in the deck of a cell loaded by the comparator")
     for c in caps:
         nodes = frozenset((c.group(2).lower(), c.group(3).lower()))
         if nodes not in (frozenset(("outp", "vss")), frozenset(("outn", "vss"))):
@@ -357,10 +443,15 @@ def check_gain_frequency(deck: Deck, exp: Expected) -> list[str]:
         if not same(f, exp.gain_Hz):
             problems.append(f"gain frequency: {result} ({var}) is measured at {f:g} Hz, the A_v row's "
                             f"frequency is {exp.gain_Hz:g} Hz")
-    sweep = deck.one(r"ac\s+(dec|oct|lin)\s+(\d+)\s+(\S+)\s+(\S+)", "gain frequency: the .ac sweep")
-    lo, hi = number(sweep.group(3)), number(sweep.group(4))
-    if not (lo <= exp.gain_Hz * (1 + 1e-9) and exp.gain_Hz <= hi * (1 + 1e-9)):
-        problems.append(f"gain frequency: the sweep {lo:g} to {hi:g} Hz does not hold {exp.gain_Hz:g} Hz")
+    # The gain sweeps (dec or oct: one per load clock level); a single-point lin sweep is the input
+    # capacitance's, at its own frequency.
+    sweeps = deck.matching(r"ac\s+(dec|oct)\s+(\d+)\s+(\S+)\s+(\S+)")
+    if not sweeps:
+        return problems + ["gain frequency: no .ac dec or oct sweep"]
+    for sweep in sweeps:
+        lo, hi = number(sweep.group(3)), number(sweep.group(4))
+        if not (lo <= exp.gain_Hz * (1 + 1e-9) and exp.gain_Hz <= hi * (1 + 1e-9)):
+            problems.append(f"gain frequency: the sweep {lo:g} to {hi:g} Hz does not hold {exp.gain_Hz:g} Hz")
     return problems
 
 
@@ -452,7 +543,7 @@ def check_deck(text: str, spiceinit: str | None, record: dict, run: RunId, exp: 
               ("temperature", lambda: check_temperature(deck, corner)),
               ("supply", lambda: check_supply(deck, corner)),
               ("clock", lambda: check_clock(deck, run, corner, exp)),
-              ("load", lambda: check_load(deck, exp)),
+              ("load", lambda: check_load(deck, exp, run)),
               ("draws", lambda: check_draws(deck, run, record, exp)),
               ("threads", lambda: check_threads(text, spiceinit)),
               ("record", lambda: check_record(record, run, corner, exp))]
@@ -514,7 +605,8 @@ def test_specification_states_the_pinned_values():
 
 
 def test_benches_and_views_are_the_suites():
-    assert tuple(BENCHES) == ORDER == ("op", "frames", "ac", "noise", "mc", "mc_beside", "tran")
+    assert ORDER == ("op", "frames", "ac", "noise", "mc", "mc_beside", "tran")
+    assert set(BENCHES) == {b for benches in CELL_BENCHES.values() for b in benches} | set(ORDER)
     spec = load_specification()
     assert VIEWS == spec.signoff_views + spec.extraction.reported_views
 
@@ -536,22 +628,36 @@ def test_deck_of_the_main_build(run):
 CASE_BENCH = {b: f"{BENCHES[b].title}-typical{BENCHES[b].tag}" for b in BENCHES}
 
 
+def case_dir(cell: str) -> Path:
+    """The typical schematic cases of a cell's benches: the spine's at the top of the case folder, another
+    cell's in its own sub-folder (a cell without one is given the spine's, which its checks then reject)."""
+    own = CASES / cell
+    return own if own.is_dir() else CASES
+
+
 def case_files(run: RunId) -> tuple[str, str]:
     """Deck and record text of the run, from the typical schematic case of its bench."""
     corner = LITERAL.corner(run.corner)
     typical = LITERAL.corner("typical")
     assert corner.vdd_V == typical.vdd_V, "the case decks hold the typical supply only"
-    deck = (CASES / f"{CASE_BENCH[run.bench]}.cir").read_text()
+    folder = case_dir(run.cell)
+    case_cell = folder.name if folder != CASES else "spine"
+    deck = (folder / f"{CASE_BENCH[run.bench]}.cir").read_text()
     section = corner.mc_models if run.kind.monte_carlo else corner.models
-    subs = [(r"(?m)^(\* orsum bench \S+ spine )\(schematic\) at typical$", rf"\1({run.view}) at {corner.name}"),
+    subs = [(rf"(?m)^(\* orsum bench \S+ ){case_cell} \(schematic\) at typical$",
+             rf"\g<1>{run.cell} ({run.view}) at {corner.name}"),
             (r"(?m)^(\.lib \S+) tt(_mm)?$", rf"\1 {section}"),
             (r"(?m)^\.temp 27$", f".temp {corner.temp_c:g}"),
-            (r"(?m)^(\.include \S+/)spine\.spice$", r"\g<1>" + NETLIST[run.view].format(cell="spine"))]
+            (rf"(?m)^(\.include \S+/){case_cell}\.spice$", r"\g<1>" + NETLIST[run.view].format(cell=case_cell))]
+    if folder.name == "amplifier":          # its load: the comparator's netlist of the same view
+        subs.append((r"(?m)^(\.include \S+/)comparator\.spice$",
+                     r"\g<1>" + NETLIST[run.view].format(cell="comparator")))
     for pattern, new in subs:
         deck, n = re.subn(pattern, new, deck)
         assert n == 1, f"case deck {CASE_BENCH[run.bench]}: {pattern!r} matched {n} times"
-    record = json.loads((CASES / f"{CASE_BENCH[run.bench]}.result.json").read_text())
+    record = json.loads((folder / f"{CASE_BENCH[run.bench]}.result.json").read_text())
     record["run"].update(corner=corner.name, models=section, temp_c=corner.temp_c, view=run.view)
+    record["cell"] = run.cell
     return deck, json.dumps(record, indent=1, sort_keys=True) + "\n"
 
 
@@ -573,12 +679,14 @@ def changed(text: str, old: str, new: str) -> str:
 SPICEINIT_CASE = (CASES / "spiceinit.txt").read_text()
 
 
-def test_case_decks_pass():
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_case_decks_pass(cell):
     # Every bench's case at every corner and view passes: the rejections below come from the one change.
+    assert case_dir(cell) == CASES or case_dir(cell).name == cell
     for view in VIEWS:
-        for bench in BENCHES:
+        for bench in view_benches(cell, view):
             for key in CORNER_KEYS:
-                run = RunId("spine", view, bench, key)
+                run = RunId(cell, view, bench, key)
                 deck, record = case_files(run)
                 assert check_deck(deck, SPICEINIT_CASE, json.loads(record), run, LITERAL, CASE_KIT) == [], run
 
@@ -794,7 +902,7 @@ def test_missing_or_unreadable_file_fails(tmp_path, spoil, pattern):
 
 def test_build_without_a_cell_folder_names_every_missing_run(tmp_path):
     problems = check_build(tmp_path, LITERAL, CASE_KIT)
-    assert len(problems) == len(CELLS) * len(VIEWS) * len(BENCHES) * len(CORNER_KEYS)
+    assert len(problems) == sum(len(view_benches(c, v)) for c in CELLS for v in VIEWS) * len(CORNER_KEYS)
     assert all(re.search(r"deck .* is missing or not a file$", p) for p in problems)
 
 
@@ -804,7 +912,7 @@ def test_a_cell_folder_of_the_build_is_held_to_every_run(tmp_path):
     plant(tmp_path, run, "* orsum bench op: nocell (schematic) at typical\n", "{}", SPICEINIT_CASE)
     assert "nocell" in cells_in(tmp_path)
     problems = [p for p in check_build(tmp_path, LITERAL, CASE_KIT) if p.startswith("nocell/")]
-    assert len(problems) == len(VIEWS) * len(BENCHES) * len(CORNER_KEYS)
+    assert len(problems) == len(VIEWS) * len(ORDER) * len(CORNER_KEYS)
 
 
 def test_an_expectation_off_by_a_unit_fails_a_good_deck():

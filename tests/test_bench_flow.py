@@ -147,13 +147,20 @@ def test_port_order_must_match_the_netlist(tmp_path):
 
 
 @pytest.mark.parametrize("ports,match", [
-    (("VDD", "VSS", "INP", "INN", "CLK", "OUTP"), "exactly"),
-    (("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTP"), "exactly"),
-    (("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUT"), "exactly"),
+    (("VDD", "VSS", "INP", "INN", "CLK", "OUTP"), "each once"),           # an output missing
+    (("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTP"), "each once"),   # a port twice
+    (("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUT"), "each once"),    # an unknown port
+    (("VDD", "VSS", "INP", "CLK", "OUTP", "OUTN"), "each once"),          # an input missing
 ])
 def test_bad_port_lists_raise(tmp_path, ports, match):
     with pytest.raises(BenchError, match=match):
         setup_for(tmp_path, ports=ports)
+
+
+def test_a_port_list_without_clk_is_an_amplifier_cell(tmp_path):
+    # CLK is the one optional role: an amplifier cell has none, and its fixture writes no clock source.
+    setup = setup_for(tmp_path, ports=("VDD", "VSS", "INP", "INN", "OUTP", "OUTN"))
+    assert not setup.has_clock
 
 
 def test_missing_netlist_or_cell_raises(tmp_path):

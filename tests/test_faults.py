@@ -1,15 +1,18 @@
 """The fixed fault list of the specification (section 7), planted as patches in tests/faults/ on copies.
 
-Each patch is applied with `git apply` to a copy of the sources (orsum/, docs/specification.md, views/)
-in a temporary folder, and the copy's own modules are run there (cwd and PYTHONPATH are the copy, and each
-run asserts it imported the copy). What each fault must do:
-  F1 tail at 1/4 width in the generator   -> both views carry it (LVS of copy vs copy passes); the
-                                             specification check fails on a measured A_v below its limit
-  F2 met1 bridge SP-SN in the layout      -> LVS fails
-  F3 INP via removed in the layout        -> LVS fails
-  F4 met1 spacing cut                     -> Magic and KLayout DRC both fail
-  D1 schematic W one grid step past 1 %   -> LVS fails (properties), DRC passes, specification check passes
-  D2 INP/INN swapped on the .subckt line  -> LVS fails (port order), DRC passes, specification check passes
+Every laid-out cell carries the list (the fixed list runs on every design). A patch is named
+<fault>_<cell>_<what>.patch; its first lines say that it is a deliberate test bug. Each is applied with
+`git apply` to a copy of the sources (orsum/, docs/specification.md, views/) in a temporary folder, and
+the copy's own modules are run there (cwd and PYTHONPATH are the copy, and each run asserts it imported
+the copy). What each fault must do:
+  F1 a key amplifier device (tail or input pair) at x1/4 or x4 in the generator (the spine and the
+     amplifier cell)                        -> both views carry it (LVS of copy vs copy passes); the
+                                               specification check fails on a measured binding row
+  F2 a metal bridge between two signal nets -> LVS fails
+  F3 a via or contact of a signal net removed -> LVS fails
+  F4 a spacing cut below a metal's minimum   -> Magic and KLayout DRC both fail
+  D1 schematic W one grid step past 1 %      -> LVS fails (properties), DRC passes, specification check passes
+  D2 two ports swapped on the .subckt line   -> LVS fails (port order), DRC passes, specification check passes
 F5 (undersized averaging capacitor, caught by the agreement check) needs the 7-channel system and stays on
 the unmet list until it exists.
 
@@ -17,10 +20,10 @@ D1 and D2 leave the layout untouched, so their specification check takes the ext
 of the main build (`make run` writes them before the tests), after showing that the copy's GDS holds the
 main build's shapes and labels and that its LVS-extracted netlist equals the main build's byte for byte.
 The parasitic netlists are not compared (Magic writes them in a different order on every run). The copy's
-own schematic is simulated with the benches that feed the specification's rows (op, frames, ac, noise,
-mc), the cheapest run that still lets the whole check pass; the transient cross-checks (tran) and the
-micro-binned Monte Carlo (mc_beside) judge no row and are left out. A missing main build fails these
-tests; nothing is skipped.
+own schematic is simulated with the benches that feed the cell's binding rows (ROW_BENCHES), the cheapest
+run that still lets the whole check pass; the comparator claims stretch rows only, so its check has no
+binding row to fail and no bench is run for it. The amplifier's benches load it with the main build's
+comparator views. A missing main build fails these tests; nothing is skipped.
 """
 from __future__ import annotations
 
@@ -41,10 +44,14 @@ from orsum.spec.specification import load_specification
 
 REPO = Path(__file__).resolve().parents[1]
 FAULTS = REPO / "tests" / "faults"
-MAIN_BUILD = REPO / "build" / "spine"
-CELL = "spine"
+MAIN_ROOT = REPO / "build"
 CI_JOBS = "2"
-ROW_BENCHES = "op,frames,ac,noise,mc"      # the benches whose figures the specification's rows read
+FAULT_IDS = {"F1", "F2", "F3", "F4", "D1", "D2"}
+# Per cell: the benches whose figures its binding rows read (run on the copy's schematic for D1/D2), and
+# the benches that show F1 (a row they feed must fail).
+ROW_BENCHES = {"spine": "op,frames,ac,noise,mc", "amplifier": "op,ac,noise", "comparator": ""}
+F1_BENCHES = {"spine": "op,ac", "amplifier": "op,ac"}
+F1_ROW = {"spine": "A_v", "amplifier": "A_v"}        # the row each cell's F1 patch is shown to fail
 
 
 def patch(name: str) -> Path:
@@ -53,13 +60,23 @@ def patch(name: str) -> Path:
     return path
 
 
+def patches(fault: str) -> list[str]:
+    """The patch files of one fault, one per cell that carries it."""
+    return sorted(p.name for p in FAULTS.glob(f"{fault}_*.patch"))
+
+
+def cell_of(name: str) -> str:
+    return name.split("_")[1]
+
+
 @dataclass
 class Copy:
     root: Path
+    cell: str
 
     @property
     def build(self) -> Path:
-        return self.root / "build" / CELL
+        return self.root / "build" / self.cell
 
     def run(self, *args: str, check: bool = False) -> subprocess.CompletedProcess:
         env = dict(os.environ, PYTHONPATH=str(self.root))
@@ -70,10 +87,11 @@ class Copy:
         return proc
 
     def views(self) -> None:
-        self.run("-m", "orsum.views.generate", "--cell", CELL, "--out", str(self.build), check=True)
+        self.run("-m", "orsum.views.generate", "--cell", self.cell, "--out", str(self.build), check=True)
 
     def signoff(self) -> dict:
-        proc = self.run("-m", "orsum.signoff.flow", "--cell", CELL, "--build", str(self.build), "--threads", CI_JOBS)
+        proc = self.run("-m", "orsum.signoff.flow", "--cell", self.cell, "--build", str(self.build), "--threads",
+                        CI_JOBS)
         summary = self.build / "signoff" / "summary.json"
         assert proc.returncode in (0, 1) and summary.is_file(), f"sign-off did not run:\n{proc.stdout}\n{proc.stderr}"
         data = json.loads(summary.read_text())
@@ -81,14 +99,15 @@ class Copy:
         return data
 
     def benches(self, netlist: Path, benches: str | None = None) -> subprocess.CompletedProcess:
-        args = ["-m", "orsum.benches.suite", "--cell", CELL, "--netlist", str(netlist), "--view", "schematic",
-                "--out", str(self.build / "results"), "--jobs", CI_JOBS]
+        # --build-root: the main build's views of a partner cell (the amplifier's comparator load)
+        args = ["-m", "orsum.benches.suite", "--cell", self.cell, "--netlist", str(netlist), "--view", "schematic",
+                "--out", str(self.build / "results"), "--jobs", CI_JOBS, "--build-root", str(MAIN_ROOT)]
         if benches:
             args += ["--benches", benches]
         return self.run(*args)
 
 
-def make_copy(tmp: Path, patch_file: Path | None) -> Copy:
+def make_copy(tmp: Path, patch_file: Path | None, cell: str) -> Copy:
     root = tmp / "src"
     shutil.copytree(REPO / "orsum", root / "orsum", ignore=shutil.ignore_patterns("__pycache__"))
     (root / "docs").mkdir(parents=True)
@@ -97,7 +116,7 @@ def make_copy(tmp: Path, patch_file: Path | None) -> Copy:
     if patch_file is not None:
         proc = subprocess.run(["git", "apply", "--verbose", str(patch_file)], cwd=root, capture_output=True, text=True)
         assert proc.returncode == 0, f"{patch_file.name} does not apply:\n{proc.stderr}"
-    c = Copy(root)
+    c = Copy(root, cell)
     where = c.run("-c", "import orsum; print(orsum.__file__)", check=True).stdout.strip()
     assert Path(where).resolve().is_relative_to(root.resolve()), f"the copy imported {where}, not its own sources"
     return c
@@ -105,9 +124,13 @@ def make_copy(tmp: Path, patch_file: Path | None) -> Copy:
 
 # ------------------------------------------------------------------------------------------ the patches
 def test_every_patch_says_it_is_a_deliberate_test_bug_and_applies(tmp_path):
-    patches = sorted(FAULTS.glob("*.patch"))
-    assert {p.name.split("_")[0] for p in patches} == {"F1", "F2", "F3", "F4", "D1", "D2"}
-    for p in patches:
+    files = sorted(FAULTS.glob("*.patch"))
+    assert {p.name.split("_")[0] for p in files} == FAULT_IDS
+    from orsum.cells.registry import CELLS
+    for fault in FAULT_IDS - {"F1"}:       # the fixed list on every laid-out cell
+        assert sorted(cell_of(n) for n in patches(fault)) == sorted(CELLS), fault
+    assert sorted(cell_of(n) for n in patches("F1")) == sorted(F1_ROW)
+    for p in files:
         head = p.read_text().splitlines()[:3]
         assert any("deliberate test bug" in line.lower() for line in head), p.name
         root = tmp_path / p.stem
@@ -118,43 +141,53 @@ def test_every_patch_says_it_is_a_deliberate_test_bug_and_applies(tmp_path):
 
 
 # ------------------------------------------------------------------------------------------ F1
+# The device line each F1 patch must put into the generated schematic.
+F1_LINE = {"spine": "XMT TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2",
+           "amplifier": "XMT TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=640 L=0.5 nf=80"}
+
+
 @pytest.mark.flow
-def test_f1_tail_quarter_width_fails_the_specification_check(tmp_path):
-    c = make_copy(tmp_path, patch("F1_tail_quarter_width.patch"))
+@pytest.mark.parametrize("name", patches("F1"))
+def test_f1_key_device_mis_sized_fails_the_specification_check(tmp_path, name):
+    cell = cell_of(name)
+    c = make_copy(tmp_path, patch(name), cell)
     c.views()
-    schematic = (c.build / f"{CELL}.spice").read_text()
-    assert "XMT TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2" in schematic
+    schematic = (c.build / f"{cell}.spice").read_text()
+    assert F1_LINE[cell] in schematic
     data = c.signoff()
     # In the generator, so both views carry it: layout and schematic still agree.
     assert data["lvs"]["passed"] and data["magic_drc"]["passed"] and data["klayout_drc"]["passed"], data
-    proc = c.benches(c.build / f"{CELL}.spice", benches="op,ac")
+    proc = c.benches(c.build / f"{cell}.spice", benches=F1_BENCHES[cell])
     assert proc.returncode == 0, proc.stderr
     spec = load_specification(c.root / "docs" / "specification.md")
-    report = check_cell(spec, CELL, load_results([c.build / "results"]))
-    a_v = report.row("A_v").view("schematic")
-    assert a_v.met is False and a_v.worst is not None, "F1 was not caught by a measured A_v"
-    assert a_v.worst.value < spec.row("A_v").limit.value
+    report = check_cell(spec, cell, load_results([c.build / "results"]))
+    row = report.row(F1_ROW[cell]).view("schematic")
+    assert row.met is False and row.worst is not None, f"F1 was not caught by a measured {F1_ROW[cell]}"
+    assert not spec.row(F1_ROW[cell]).limit.passes(row.worst.value)
     assert not report.met
 
 
 # ------------------------------------------------------------------------------------------ F2, F3, F4
 @pytest.mark.flow
-@pytest.mark.parametrize("name", ["F2_bridge_sp_sn.patch", "F3_open_inp_via.patch"])
+@pytest.mark.parametrize("name", patches("F2") + patches("F3"))
 def test_f2_f3_layout_short_and_open_fail_lvs(tmp_path, name):
-    c = make_copy(tmp_path, patch(name))
+    c = make_copy(tmp_path, patch(name), cell_of(name))
     c.views()
     data = c.signoff()
     assert not data["lvs"]["passed"], f"{name} passed LVS: {data['lvs']}"
 
 
 @pytest.mark.flow
-def test_f4_spacing_cut_fails_both_drc_decks(tmp_path):
-    c = make_copy(tmp_path, patch("F4_spacing_cut_met1.patch"))
+@pytest.mark.parametrize("name", patches("F4"))
+def test_f4_spacing_cut_fails_both_drc_decks(tmp_path, name):
+    c = make_copy(tmp_path, patch(name), cell_of(name))
     c.views()
     data = c.signoff()
     assert not data["magic_drc"]["passed"], data["magic_drc"]
     assert not data["klayout_drc"]["passed"], data["klayout_drc"]
-    assert any("met1" in m or "m1" in m for m in data["magic_drc"]["messages"] + data["klayout_drc"]["messages"])
+    metal = name.split("_")[-1].removesuffix(".patch")          # ..._spacing_cut_met1.patch -> met1
+    short = metal.replace("met", "m")
+    assert any(metal in m or short in m for m in data["magic_drc"]["messages"] + data["klayout_drc"]["messages"])
 
 
 # ------------------------------------------------------------------------------------------ D1, D2
@@ -169,35 +202,42 @@ def gds_shapes(path: Path) -> tuple[list, list]:
     return polys, labels
 
 
-def main_records(views: tuple[str, ...]) -> list[BenchResult]:
-    folders = [MAIN_BUILD / "results" / v for v in views]
+def main_records(cell: str, views: tuple[str, ...]) -> list[BenchResult]:
+    folders = [MAIN_ROOT / cell / "results" / v for v in views]
     for f in folders:
         assert f.is_dir(), f"{f} missing: run `make run` before the tests"
     return load_results(folders)
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("name,failed_term", [("D1_width_past_lvs_tolerance.patch", "properties"),
-                                              ("D2_ports_swapped.patch", "port_order")])
+@pytest.mark.parametrize("name,failed_term", [(n, "properties") for n in patches("D1")]
+                         + [(n, "port_order") for n in patches("D2")])
 def test_d1_d2_fail_lvs_alone(tmp_path, name, failed_term):
-    claimed = {ROW_FIGURES[r].bench for r in CELL_ROWS[CELL].rows} - {"layout"}
-    assert claimed <= set(ROW_BENCHES.split(",")), "a row's bench is missing from the faults' bench run"
-    c = make_copy(tmp_path, patch(name))
+    cell = cell_of(name)
+    main_build = MAIN_ROOT / cell
+    spec = load_specification(REPO / "docs" / "specification.md")
+    claimed = {ROW_FIGURES[r].bench for r in CELL_ROWS[cell].rows if spec.row(r).binding} - {"layout"}
+    assert claimed <= set(filter(None, ROW_BENCHES[cell].split(","))), "a row's bench is missing from the run"
+    c = make_copy(tmp_path, patch(name), cell)
     c.views()
     # The patch is on the schematic view: the copy's generated schematic is replaced by the patched one.
-    shutil.copyfile(c.root / "views" / CELL / f"{CELL}.spice", c.build / f"{CELL}.spice")
+    shutil.copyfile(c.root / "views" / cell / f"{cell}.spice", c.build / f"{cell}.spice")
     data = c.signoff()
     assert not data["lvs"]["passed"] and failed_term in data["lvs"]["failed_terms"], data["lvs"]
     assert data["magic_drc"]["passed"] and data["klayout_drc"]["passed"] and data["extract"]["passed"], data
     # Layout untouched: the copy's GDS holds the main build's shapes and its LVS netlist is the same, so the
     # main build's extracted records hold. (Magic writes parasitics in a different order on every run, so
     # the parasitic netlists themselves are not compared.)
-    assert gds_shapes(c.build / f"{CELL}.gds") == gds_shapes(MAIN_BUILD / f"{CELL}.gds")
-    assert (c.build / f"{CELL}.lvs.spice").read_text() == (MAIN_BUILD / f"{CELL}.lvs.spice").read_text()
-    proc = c.benches(c.build / f"{CELL}.spice", benches=ROW_BENCHES)
-    assert proc.returncode == 0, f"benches failed on {name}:\n{proc.stderr[-3000:]}"
-    records = load_results([c.build / "results" / "schematic"]) + main_records(("extracted_rc", "extracted_c", "layout"))
+    assert gds_shapes(c.build / f"{cell}.gds") == gds_shapes(main_build / f"{cell}.gds")
+    assert (c.build / f"{cell}.lvs.spice").read_text() == (main_build / f"{cell}.lvs.spice").read_text()
+    records = main_records(cell, ("extracted_rc", "extracted_c", "layout"))
+    if ROW_BENCHES[cell]:
+        proc = c.benches(c.build / f"{cell}.spice", benches=ROW_BENCHES[cell])
+        assert proc.returncode == 0, f"benches failed on {name}:\n{proc.stderr[-3000:]}"
+        records += load_results([c.build / "results" / "schematic"])
+    else:
+        records += main_records(cell, ("schematic",))
     spec = load_specification(c.root / "docs" / "specification.md")
-    report = check_cell(spec, CELL, records)
+    report = check_cell(spec, cell, records)
     failing = [r.row.id for r in report.rows if r.row.binding and not r.met]
     assert report.met, f"{name}: the specification check failed rows {failing}"

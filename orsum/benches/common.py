@@ -7,9 +7,13 @@ The fixture (one for all benches, so the benches measure the same circuit):
   elements are bench elements only, never inside the cell. One source means .noise (unit drive of the
   named source) and .ac see the full differential gain v(OUTP,OUTN)/v(d);
 - the amplifier load of the specification (section 2): the stated capacitance from each output to VSS,
-  plus the comparator input, modelled until the comparator exists as a pair of nfet_01v8 gates
-  (W, L parameters of the setup) on OUTP and OUTN with drain, source and body on VSS. That gate pair is a
-  placeholder and every record says so in its notes.
+  plus the comparator input. With a load netlist (the `comparator` cell's own netlist of the same view:
+  schematic, R+C or C-only extraction) that is the comparator itself, inputs on OUTP/OUTN, on its own
+  supply source so that the amplifier's current is measured alone, its clock held static at
+  LOAD_CLOCK_HIGH (the level that loads the amplifier more; the ac bench measures both levels on every run
+  and fails if the other one loads more). Without one (the spine) it is a stand-in pair of nfet_01v8 gates (W, L
+  parameters of the setup) with drain, source and body on VSS, and every record says so in its notes.
+- CLK (a port of the spine only) from an ideal source at the corner's supply: the sampling switches on.
 """
 from __future__ import annotations
 
@@ -28,6 +32,7 @@ from orsum.sim.ngspice import SimError
 from orsum.sim.results import VIEWS, BenchResult, Run
 
 ROLES = ("VDD", "VSS", "INP", "INN", "CLK", "OUTP", "OUTN")
+OPTIONAL_ROLES = ("CLK",)               # an amplifier cell has no clock
 # Bench net of each port role (lower case: ngspice folds names).
 NETS = {"VDD": "vdd", "VSS": "vss", "INP": "inp", "INN": "inn", "CLK": "clk", "OUTP": "outp", "OUTN": "outn"}
 REPO_ROOT = Path(__file__).resolve().parents[2]
@@ -35,6 +40,15 @@ REPO_ROOT = Path(__file__).resolve().parents[2]
 LOAD_NOTE = ("load: {c:g} F from each output to VSS (specification section 2) plus the comparator input, "
              "modelled by a placeholder pair of nfet_01v8 gates W={w:g} L={l:g} um (drain, source, body on "
              "VSS) until the comparator exists")
+CMP_LOAD_NOTE = ("load: {c:g} F from each output to VSS (specification section 2) plus the {cell} cell's own "
+                 "netlist ({view}) with its INP on OUTP and its INN on OUTN, on its own supply, its CLK held at "
+                 "{level} (the level that loads the amplifier more, checked by the ac bench)")
+# The comparator's static clock level for every amplifier bench: high (evaluation: tail on, input pair
+# conducting, so its gate capacitance to the channel is the larger one). The ac bench measures both levels.
+LOAD_CLOCK_HIGH = True
+# Bench nets of the load comparator's ports (its inputs are the amplifier's outputs).
+LOAD_NETS = {"VDD": "vddl", "VSS": "vss", "INP": "outp", "INN": "outn", "CLK": "clkl", "OUTP": "ldoutp",
+             "OUTN": "ldoutn"}
 
 
 class BenchError(RuntimeError):
@@ -50,8 +64,10 @@ class BenchSetup:
     view: str = "schematic"
     run_dir: Path | None = None      # run folders: <run_dir>/<view>/<bench>-<corner key>/ (default out_dir/runs)
     input_cm_V: float | None = None  # input common mode; None: the cell's own (orsum.cells.registry)
-    cmp_load_w_um: float = 4.0       # placeholder comparator input device
+    cmp_load_w_um: float = 4.0       # placeholder comparator input device (when no load netlist)
     cmp_load_l_um: float = 0.15
+    load_netlist: Path | None = None  # the comparator cell's netlist of the same view: the real load
+    load_cell: str = "comparator"
     spec_path: Path | None = None    # None: the project's copy of the specification
 
     def __post_init__(self) -> None:
@@ -70,8 +86,14 @@ class BenchSetup:
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", self.cell):
             raise BenchError(f"cell name {self.cell!r} is not a SPICE subcircuit name")
         upper = [p.upper() for p in self.ports]
-        if sorted(upper) != sorted(ROLES):
-            raise BenchError(f"ports {list(self.ports)} must be exactly {', '.join(ROLES)} in some order")
+        required = [r for r in ROLES if r not in OPTIONAL_ROLES]
+        if len(set(upper)) != len(upper) or not set(required) <= set(upper) or not set(upper) <= set(ROLES):
+            raise BenchError(f"ports {list(self.ports)} must be {', '.join(required)} (and optionally "
+                             f"{', '.join(OPTIONAL_ROLES)}) in some order, each once")
+        if self.load_netlist is not None:
+            object.__setattr__(self, "load_netlist", Path(self.load_netlist).resolve())
+            if re.search(r"\s", str(self.load_netlist)):
+                raise BenchError(f"load netlist path {self.load_netlist} contains white space")
 
     def runs_root(self) -> Path:
         return Path(self.run_dir) if self.run_dir is not None else self.out_dir / "runs"
@@ -86,8 +108,56 @@ class BenchSetup:
         tag = "" if library == JUDGED_LIBRARY else "-" + Path(library).parts[1]
         return self.out_dir / self.view / f"{bench}-{corner.key}{tag}.result.json"
 
+    def netlists(self) -> list[Path]:
+        """Every netlist the bench includes (the cell's, and the load comparator's if any): the runner
+        checks each one's instance parameters."""
+        return [self.netlist] + ([self.load_netlist] if self.load_netlist is not None else [])
+
+    @property
+    def has_clock(self) -> bool:
+        return "CLK" in (p.upper() for p in self.ports)
+
     def load_note(self) -> str:
-        return LOAD_NOTE.format(c=conditions(self.spec_path).load_F, w=self.cmp_load_w_um, l=self.cmp_load_l_um)
+        c = conditions(self.spec_path).load_F
+        if self.load_netlist is not None:
+            return CMP_LOAD_NOTE.format(c=c, cell=self.load_cell, view=self.view,
+                                        level="VDD" if LOAD_CLOCK_HIGH else "VSS")
+        return LOAD_NOTE.format(c=c, w=self.cmp_load_w_um, l=self.cmp_load_l_um)
+
+
+def load_ports(setup: BenchSetup) -> tuple[str, ...]:
+    """The load comparator's port order, read from its netlist (it must define the load cell with exactly
+    the roles of LOAD_NETS)."""
+    assert setup.load_netlist is not None
+    if not setup.load_netlist.is_file():
+        raise BenchError(f"load netlist {setup.load_netlist} does not exist")
+    try:
+        sub = parse_subckts(setup.load_netlist.read_text(), where=str(setup.load_netlist)).get(setup.load_cell.lower())
+    except NetlistError as exc:
+        raise BenchError(str(exc)) from exc
+    if sub is None:
+        raise BenchError(f"{setup.load_netlist}: no definition of .subckt {setup.load_cell}")
+    ports = tuple(p.upper() for p in sub.ports)
+    if sorted(ports) != sorted(LOAD_NETS):
+        raise BenchError(f"{setup.load_netlist}: .subckt {setup.load_cell} ports {list(sub.ports)} are not "
+                         f"{', '.join(LOAD_NETS)}")
+    return ports
+
+
+def load_lines(setup: BenchSetup, corner: SimCorner) -> list[str]:
+    """The amplifier's load after the output capacitors: the comparator (or the stand-in gate pair)."""
+    if setup.load_netlist is None:
+        return [f"XCMPP vss outp vss vss {NFET} W={setup.cmp_load_w_um:g} L={setup.cmp_load_l_um:g}",
+                f"XCMPN vss outn vss vss {NFET} W={setup.cmp_load_w_um:g} L={setup.cmp_load_l_um:g}"]
+    nets = " ".join(LOAD_NETS[p] for p in load_ports(setup))
+    level = corner.vdd if LOAD_CLOCK_HIGH else 0.0
+    # The comparator's hold latch is bistable at any clock level: a nodeset on its outputs picks one state
+    # (OUTP low), so that Newton starts beside a solution instead of ngspice falling back on stepping.
+    return [f".include {setup.load_netlist}",
+            f"VDDL vddl 0 dc {corner.vdd:g}",
+            f"VCLKL clkl 0 dc {level:g}",
+            f"XLOAD {nets} {setup.load_cell}",
+            f".nodeset v({LOAD_NETS['OUTP']})=0 v({LOAD_NETS['OUTN']})={corner.vdd:g}"]
 
 
 def check_netlist(setup: BenchSetup) -> None:
@@ -103,6 +173,12 @@ def check_netlist(setup: BenchSetup) -> None:
     if [p.upper() for p in sub.ports] != [p.upper() for p in setup.ports]:
         raise BenchError(f"{setup.netlist}:{sub.line}: .subckt {setup.cell} ports {list(sub.ports)} differ "
                          f"from the expected order {list(setup.ports)}")
+
+
+# KLU, the sparse solver for large netlists (tool facts, transient cost), for the DC and transient benches:
+# on the amplifier's R+C extraction a Monte Carlo run took a third of the time with results equal to six
+# digits. ngspice refuses .noise with it, so the small-signal benches keep the default solver.
+KLU = ".option klu"
 
 
 def fixture(setup: BenchSetup, corner: SimCorner, bench: str, input_source: str | Sequence[str],
@@ -126,7 +202,7 @@ def fixture(setup: BenchSetup, corner: SimCorner, bench: str, input_source: str 
         *options,
         f"VDD vdd 0 dc {corner.vdd:g}",
         "VSS vss 0 dc 0",
-        f"VCLK clk 0 dc {corner.vdd:g}",
+        *([f"VCLK clk 0 dc {corner.vdd:g}"] if setup.has_clock else []),
         f"Vcm cm 0 dc {setup.input_cm_V:g}",
         *sources,
         "Einp inp cm d 0 0.5",
@@ -134,8 +210,7 @@ def fixture(setup: BenchSetup, corner: SimCorner, bench: str, input_source: str 
         f"XDUT {dut} {setup.cell}",
         f"CLOADP outp vss {cond.load_F:g}",
         f"CLOADN outn vss {cond.load_F:g}",
-        f"XCMPP vss outp vss vss {NFET} W={setup.cmp_load_w_um:g} L={setup.cmp_load_l_um:g}",
-        f"XCMPN vss outn vss vss {NFET} W={setup.cmp_load_w_um:g} L={setup.cmp_load_l_um:g}",
+        *load_lines(setup, corner),
         f".save {' '.join(save)}",
     ]
     return lines

@@ -82,7 +82,7 @@ def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     f_clk, n = clock(setup)
     frame = n / f_clk
     folder = setup.run_folder(BENCH, corner)
-    sim = run_deck(deck(setup, corner), folder, (), netlists=[setup.netlist],
+    sim = run_deck(deck(setup, corner), folder, (), netlists=setup.netlists(),
                    data_files={TRAN_FILE: TRAN_COLUMNS}, min_rows=2)
     t0, t1 = SETTLE_FRAMES * frame, (SETTLE_FRAMES + FRAMES) * frame
     i_frames = average_current(sim.data[TRAN_FILE], t0, t1)

@@ -22,7 +22,7 @@ from __future__ import annotations
 import math
 from typing import Sequence
 
-from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
+from orsum.benches.common import KLU, BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
 from orsum.pdk.sky130 import JUDGED_LIBRARY
 from orsum.stats import sample_sigma, sigma_upper_bound
 from orsum.sim.corners import SimCorner, conditions
@@ -42,7 +42,7 @@ def keys(runs: int) -> list[str]:
 def deck(setup: BenchSetup, corner: SimCorner, runs: int, seed: int, library: str = JUDGED_LIBRARY) -> str:
     if runs < 2:
         raise BenchError(f"Monte Carlo needs at least 2 runs, got {runs}")
-    lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0", monte_carlo=True, library=library)
+    lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0", monte_carlo=True, library=library, options=(KLU,))
     # Loop vectors are made before any analysis, in ngspice's constant plot, so they survive `destroy all`;
     # their orsum_ prefix keeps them apart from node names.
     lines += [
@@ -117,7 +117,7 @@ def run(setup: BenchSetup, corner: SimCorner, runs: int | None = None, seed: int
     cond = conditions(setup.spec_path)
     runs = cond.mc_short_runs if runs is None else runs
     sim = run_deck(deck(setup, corner, runs, seed, library), setup.run_folder(BENCH, corner, library),
-                   keys(runs), netlists=[setup.netlist])
+                   keys(runs), netlists=setup.netlists())
     offsets, gains = offsets_and_gains(sim.results, runs)
     figures = summarise(offsets, gains, cond.upper_confidence)
     units = {"sigma_os_V": "V", "sigma_os_upper95_V": "V", "sigma_os_upper95_1s_V": "V", "mean_os_V": "V",

@@ -51,7 +51,7 @@ def check_referral(r: dict[str, float]) -> None:
 
 def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     check_netlist(setup)
-    sim = run_deck(deck(setup, corner), setup.run_folder(BENCH, corner), _KEYS, netlists=[setup.netlist])
+    sim = run_deck(deck(setup, corner), setup.run_folder(BENCH, corner), _KEYS, netlists=setup.netlists())
     r = sim.results
     check_referral(r)
     f = conditions(setup.spec_path).noise_Hz

@@ -7,7 +7,7 @@ common mode), so a wrongly wired input drive fails here rather than skewing ever
 """
 from __future__ import annotations
 
-from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
+from orsum.benches.common import KLU, BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
 from orsum.sim.corners import SimCorner
 from orsum.sim.ngspice import run_deck
 
@@ -19,7 +19,7 @@ BALUN_TEST_V = 1e-3
 
 def deck(setup: BenchSetup, corner: SimCorner) -> str:
     lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0",
-                    save=("v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vdd)"))
+                    save=("v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vdd)"), options=(KLU,))
     lines += [
         ".control",
         "op",
@@ -48,7 +48,7 @@ def deck(setup: BenchSetup, corner: SimCorner) -> str:
 def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     check_netlist(setup)
     sim = run_deck(deck(setup, corner), setup.run_folder(BENCH, corner), FIGURES + _CHECK,
-                   netlists=[setup.netlist])
+                   netlists=setup.netlists())
     r = sim.results
     # Six significant digits are printed: allow 1e-5 relative plus 1 nV.
     if abs(r["balun_vid_V"] - BALUN_TEST_V) > 1e-5 * BALUN_TEST_V + 1e-9:
@@ -58,7 +58,7 @@ def run(setup: BenchSetup, corner: SimCorner) -> BenchOutcome:
     figures = {k: r[k] for k in FIGURES}
     figures["V_in_cm_V"] = setup.input_cm_V
     units = {k: ("A" if k.endswith("_A") else "V") for k in figures}
-    units["notes"] = ("CLK held at VDD (switches on), zero differential input; I_supply_A is the current "
-                      "delivered by the VDD source")
+    units["notes"] = (("CLK held at VDD (switches on), " if setup.has_clock else "")
+                      + "zero differential input; I_supply_A is the current delivered by the VDD source")
     result, path = write_result(setup, BENCH, corner, corner.models, None, 1, figures, units)
     return BenchOutcome(result=result, path=path, elapsed_s=sim.elapsed_s)

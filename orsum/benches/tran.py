@@ -15,6 +15,9 @@ MEASURE_PERIODS whole periods are resampled on a uniform 1 ns grid and:
   GAIN_TOL_DB, with the sign of the .ac gain's real part.
 - I_tran_A: the mean of the VDD source current over the whole periods, checked against the .op
   I_supply_A within CURRENT_MAX_RATIO.
+- C_in_tran_F: the input capacitance of the INP side, from a least-squares fit of the INP balun half's
+  current at f0: the sine v(INP) = CM + (a/2) sin(w t) draws i = C (a/2) w cos(w t); checked against the
+  .ac C_in_p_F within CIN_MAX_RATIO (and its sign: a current of the other sense fails).
 - v_n_tran_V_per_rtHz: the fit residual's one-sided PSD (Hann window) summed over the band
   [f_n/2, 3 f_n/2] around the noise frequency f_n, divided by the sum of |H(f)|^2 sinc^2(f NT) over the
   same bins, square-rooted: the input density the transient shows. Checked against v_n within
@@ -27,10 +30,14 @@ Tolerances (each catches a factor of 2 and a sign swap; the ratio test is symmet
   v_n = 15 nV/sqrt(Hz) and 2 mV, so 0.5 dB (6 %) is wide of both and far below 6 dB.
 - current 2 %: CLK is held high, so the circuit is static apart from the small input; the averages over
   whole periods agreed with .op to a few parts in 1e6 on the provisional spine.
-- noise density 20 %: the band holds about 200 bins of 1/T_meas; with the Hann window's 1.5-bin
-  bandwidth the PSD estimate has about 9 % relative sigma, 4.3 % in density (measured on the spine
-  schematic at tt with seeds 1, 2, 3, 4, 5 and 1234: 0.909 to 1.048 of v_n), so 20 % is about 4 sigma
-  wide, while a factor 2 (100 %) and the one-/two-sided slip sqrt(2) (41 %) fail.
+- input capacitance 5 %: the fit at 100 kHz and the .ac at 1 MHz agreed within 0.3 % on the spine
+  schematic at tt (seed 1234; the injected noise adds little to the fitted quadrature current), so 5 %
+  is wide of both, while a factor of 2 (one side's capacitance counted for both) fails.
+- noise density 20 %: the band holds about 100 bins of 1/T_meas; with the Hann window's 1.5-bin
+  bandwidth the PSD estimate has about 12 % relative sigma, 6 % in density (measured at tt with seeds
+  1, 2, 3, 4, 5 and 1234: 0.935 to 1.070 of v_n on the spine schematic, 0.912 to 1.053 on the amplifier
+  schematic with the comparator load), so 20 % is over 3 sigma wide, while a factor 2 (100 %) and the
+  one-/two-sided slip sqrt(2) (41 %) fail.
 """
 from __future__ import annotations
 
@@ -52,20 +59,21 @@ BENCH = "tran"
 DEFAULT_SEED = 1234
 AMPLITUDE_V = 2e-3          # differential sine amplitude at f0
 SETTLE_S = 1e-6
-# Two periods (20 us): the step NT_S sets the solver's step, so the record length sets the cost (the R+C
-# extraction takes about 4 minutes a corner for 60 us); 20 us keeps ~200 noise bins in the band.
-MEASURE_PERIODS = 2
+# One period (10 us): the step NT_S sets the solver's step, so the record length sets the cost (the
+# amplifier's R+C extraction took 4 CPU-minutes a corner for 20 us); 10 us keeps ~100 noise bins in the band.
+MEASURE_PERIODS = 1
 TSTEP_S = 1e-9              # resampling grid
 NT_S = 5e-9                 # trrandom step: <= 1/(10 f_max) for the band top 1.5 f_n = 15 MHz
 TMAX_S = NT_S / 2           # largest solver step
 AC_POINTS = 101             # |H(f)| points across the noise band
 BAND = (0.5, 1.5)           # noise band, as multiples of the noise frequency
 GAIN_TOL_DB = 0.5
+CIN_MAX_RATIO = 1.05
 CURRENT_MAX_RATIO = 1.02
 NOISE_MAX_RATIO = 1.2
 TRAN_FILE = "tran.dat"
 AC_FILE = "hband.dat"
-TRAN_COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)")
+TRAN_COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "i(einp)")
 AC_COLUMNS = ("frequency", "orsum_hm")
 
 
@@ -82,7 +90,7 @@ def read_references(setup: BenchSetup, corner: SimCorner) -> dict[str, BenchResu
             raise BenchError(f"{path} is older than {setup.netlist}: run the {bench} bench first")
         refs[bench] = rec
     refs[op_bench.BENCH].require("I_supply_A")
-    refs[ac_bench.BENCH].require("A_v_dB", "A_v_re", "A_v_im")
+    refs[ac_bench.BENCH].require("A_v_dB", "A_v_re", "A_v_im", "C_in_p_F")
     refs[noise_bench.BENCH].require("v_n_V_per_rtHz", "v_n_out_V_per_rtHz")
     return refs
 
@@ -103,7 +111,7 @@ def deck(setup: BenchSetup, corner: SimCorner, v_n: float, seed: int) -> str:
                f"Vnz nz 0 dc 0 trrandom(2 {NT_S:g} 0 {sigma:.9e} 0)"]
     # klu: the faster sparse solver (tool facts, transient cost); noinit: no initial-solution table in the
     # output (it lists every node name, which the error scan would read).
-    lines = fixture(setup, corner, BENCH, sources, save=("v(outp)", "v(outn)", "i(vdd)"),
+    lines = fixture(setup, corner, BENCH, sources, save=("v(outp)", "v(outn)", "i(vdd)", "i(einp)"),
                     options=(".option klu", ".option noinit"))
     lines += [
         ".control",
@@ -115,8 +123,8 @@ def deck(setup: BenchSetup, corner: SimCorner, v_n: float, seed: int) -> str:
         f"setseed {seed}",
         "reset",
         f"tran {TSTEP_S:g} {t['t1']:g} 0 {TMAX_S:g}",
-        "linearize v(outp) v(outn) i(vdd)",
-        f"wrdata {TRAN_FILE} v(outp) v(outn) i(vdd)",
+        "linearize v(outp) v(outn) i(vdd) i(einp)",
+        f"wrdata {TRAN_FILE} v(outp) v(outn) i(vdd) i(einp)",
         ".endc",
         ".end",
     ]
@@ -138,6 +146,9 @@ def analyse(data: dict[str, np.ndarray], hband: dict[str, np.ndarray], t0: float
     t = time_s[sl]
     vd = data["v(outp)"][sl] - data["v(outn)"][sl]
     i_supply = -data["i(vdd)"][sl]
+    # ngspice's branch current of the balun half flows into its + node from the circuit: the current the
+    # source delivers into INP is its negative
+    i_inp = -data["i(einp)"][sl]
 
     w = 2 * math.pi * f0
     basis = np.column_stack([np.sin(w * t), np.cos(w * t), np.ones_like(t)])
@@ -145,6 +156,8 @@ def analyse(data: dict[str, np.ndarray], hband: dict[str, np.ndarray], t0: float
     a_in, a_q = float(coef[0]) / amplitude, float(coef[1]) / amplitude
     gain = math.hypot(a_in, a_q)
 
+    icoef, *_ = np.linalg.lstsq(basis, i_inp, rcond=None)
+    c_in = float(icoef[1]) / (amplitude / 2 * w)
     resid = vd - basis @ coef
     win = np.hanning(n)
     spec = np.fft.rfft(resid * win)
@@ -165,6 +178,7 @@ def analyse(data: dict[str, np.ndarray], hband: dict[str, np.ndarray], t0: float
         "v_n_tran_V_per_rtHz": v_n,
         "v_n_out_tran_V_per_rtHz": v_n * h_fn,
         "noise_bins": float(np.count_nonzero(band)),
+        "C_in_tran_F": c_in,
     }
 
 
@@ -180,6 +194,7 @@ def checks(fig: dict[str, float], refs: dict[str, BenchResult]) -> list[CrossChe
     return [
         compare("A_v tran vs ac", g_tran, g_ac, db_ratio(GAIN_TOL_DB)),
         compare("I_supply tran vs op", fig["I_tran_A"], op_f["I_supply_A"], CURRENT_MAX_RATIO),
+        compare("C_in tran vs ac", fig["C_in_tran_F"], ac_f["C_in_p_F"], CIN_MAX_RATIO),
         compare("v_n tran vs noise", fig["v_n_tran_V_per_rtHz"], nz_f["v_n_V_per_rtHz"], NOISE_MAX_RATIO),
         compare("v_n_out tran vs noise", fig["v_n_out_tran_V_per_rtHz"], nz_f["v_n_out_V_per_rtHz"],
                 NOISE_MAX_RATIO),
@@ -196,7 +211,7 @@ def run(setup: BenchSetup, corner: SimCorner, refs: dict[str, BenchResult] | Non
         raise BenchError(f"noise reference density {v_n!r} is not positive")
     t = timing(setup)
     folder = setup.run_folder(BENCH, corner)
-    sim = run_deck(deck(setup, corner, v_n, seed), folder, (), netlists=[setup.netlist],
+    sim = run_deck(deck(setup, corner, v_n, seed), folder, (), netlists=setup.netlists(),
                    data_files={TRAN_FILE: TRAN_COLUMNS, AC_FILE: AC_COLUMNS}, min_rows=2)
     fig = analyse(sim.data[TRAN_FILE], sim.data[AC_FILE], t["t0"], t["t1"], t["f0"], t["fn"])
     results = checks(fig, refs)
@@ -213,13 +228,13 @@ def run(setup: BenchSetup, corner: SimCorner, refs: dict[str, BenchResult] | Non
     units.update({"A_v_tran_re": "V/V", "A_v_tran_im": "V/V", "I_tran_A": "A", "I_op_A": "A",
                   "v_n_tran_V_per_rtHz": "V/√Hz", "v_n_out_tran_V_per_rtHz": "V/√Hz",
                   "v_n_noise_V_per_rtHz": "V/√Hz", "v_n_out_noise_V_per_rtHz": "V/√Hz", "noise_bins": "1",
-                  "xcheck_failures": "1"})
+                  "xcheck_failures": "1", "C_in_tran_F": "F"})
     units["checks"] = " | ".join(c.line() for c in results)
     units["notes"] = (f"sine {AMPLITUDE_V:g} V at {t['f0']:g} Hz plus trrandom step {NT_S:g} s sized from "
                       f"v_n, setseed {seed}; {MEASURE_PERIODS} whole periods after {SETTLE_S:g} s; noise "
                       f"band {BAND[0] * t['fn']:g}-{BAND[1] * t['fn']:g} Hz; tolerances: gain "
                       f"{GAIN_TOL_DB:g} dB and sign, current ratio {CURRENT_MAX_RATIO:g}, noise density "
-                      f"ratio {NOISE_MAX_RATIO:g}")
+                      f"ratio {NOISE_MAX_RATIO:g}, input capacitance ratio {CIN_MAX_RATIO:g}")
     result, path = write_result(setup, BENCH, corner, corner.models, seed, 1, figures, units)
     if failures:
         raise BenchError(f"transient cross-checks failed at {corner.name} ({path}): "

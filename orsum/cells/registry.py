@@ -1,34 +1,55 @@
-"""Every generated cell by name: `make views CELL=<name>` looks its dataclass and layout generator up here."""
+"""Every generated cell by name: `make views CELL=<name>` looks its dataclass and layout generator up here.
+
+Each entry names the module and symbol of the cell's dataclass and of its layout generator; both are
+imported only when asked for, so the schematic view needs no layout code and one cell's module is never
+imported for another.
+"""
 from __future__ import annotations
 
+import importlib
 from typing import Callable
 
 from orsum.cells.layout_result import CellLayout
-from orsum.cells.spine import SpineCell
 
-CELLS = {
-    "spine": SpineCell,
+# name -> (dataclass "module:Class", layout generator "module:function")
+CELLS: dict[str, tuple[str, str]] = {
+    "amplifier": ("orsum.cells.amplifier:AmplifierCell", "orsum.cells.amplifier_layout:draw_amplifier"),
+    "comparator": ("orsum.cells.comparator:ComparatorCell", "orsum.cells.comparator_layout:draw_comparator"),
+    "spine": ("orsum.cells.spine:SpineCell", "orsum.cells.spine_layout:draw_spine"),
 }
+
+
+def _load(ref: str):
+    module, symbol = ref.split(":")
+    return getattr(importlib.import_module(module), symbol)
+
+
+def _entry(name: str) -> tuple[str, str]:
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}") from None
+
+
+def cell_class(name: str) -> type:
+    return _load(_entry(name)[0])
 
 
 def cell_by_name(name: str):
     try:
-        return CELLS[name]()
-    except KeyError:
-        raise SystemExit(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}") from None
+        return cell_class(name)()
+    except KeyError as exc:
+        raise SystemExit(str(exc.args[0])) from None
 
 
 def input_common_mode_V(name: str) -> float:
     """The one definition of a cell's input common mode: the cell's own (set outside the cell, by the
-    driving source, for the spine)."""
-    if name not in CELLS:
-        raise KeyError(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}")
-    return CELLS[name]().input_common_mode_V
+    driving source or the stage before it)."""
+    return cell_class(name)().input_common_mode_V
 
 
 def layout_by_name(name: str) -> Callable[..., CellLayout]:
-    # Imported here so that the schematic view needs no layout code.
-    if name == "spine":
-        from orsum.cells.spine_layout import draw_spine
-        return draw_spine
-    raise SystemExit(f"no layout generator for cell {name!r}")
+    try:
+        return _load(_entry(name)[1])
+    except KeyError as exc:
+        raise SystemExit(str(exc.args[0])) from None

@@ -61,6 +61,11 @@ class SpineCell:
         return PORT_KINDS
 
     @property
+    def mirror_nets(self) -> dict[str, str]:
+        """Each net of the P half and its counterpart in the N half (the extracted P/N capacitance pairs)."""
+        return {"INP": "INN", "SP": "SN", "OUTN": "OUTP"}
+
+    @property
     def input_common_mode_V(self) -> float:
         """The input common mode the cell is designed for; the benches drive it, the datasheet states it."""
         return INPUT_COMMON_MODE_V

@@ -33,7 +33,7 @@ Layout practice, and what it measured (C extraction, Magic, cthresh 0):
 - the tail is two halves of nf/2 fingers mirrored about the bias diode MB;
 - a p+ guard ring (VSS) surrounds every MOSFET.
 
-Routing is written as one statement per net segment (Router.rect / Router.via, each naming its net), so
+Routing is one statement per net segment (orsum.layout.placement.Router.rect / .via, each naming its net), so
 one segment, contact or via can be found and changed alone. Router.check_nets then checks that shapes of
 different nets (routes and device terminals) keep each metal's spacing, so a size change that would make
 the floorplan short two nets raises LayoutRuleError instead of drawing the short.
@@ -41,8 +41,7 @@ the floorplan short two nets raises LayoutRuleError instead of drawing the short
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
-from typing import Callable
+from dataclasses import dataclass
 
 from orsum.cells.layout_result import CellLayout, from_builder
 from orsum.cells.spine import SpineCell
@@ -52,6 +51,7 @@ from orsum.devices.mosfet_layout import draw_mosfet
 from orsum.devices.resistor_layout import draw_res_high_po, implant_rects
 from orsum.layout.builder import Builder
 from orsum.layout.geometry import LayoutRuleError, Rect, bbox_of, cut_positions, nm
+from orsum.layout.placement import Router, place, probe, shift_all, transformed
 from orsum.layout.taps import TAP_H_NM, guard_ring
 from orsum.layout.vias import min_stack_size_nm, via_stack
 from orsum.pdk import layers as R
@@ -66,97 +66,6 @@ CLEAR = 300                  # device bbox (implants, NPC) to guard-ring tap
 RES_TAP_GAP = 650            # ring tap to resistor poly: poly.9 (0.48) and psdm.1 between the implants
 MARGIN = 300                 # boundary beyond the outermost implant
 STACK = min_stack_size_nm("met1", "met4")   # 490: a met1..met4 stack
-
-
-# ==================================================================================================
-# Placement with mirror transforms
-# ==================================================================================================
-def _tf(r: Rect, dx: int, dy: int, fx: bool, fy: bool) -> Rect:
-    x0, x1 = (-r.x1, -r.x0) if fx else (r.x0, r.x1)
-    y0, y1 = (-r.y1, -r.y0) if fy else (r.y0, r.y1)
-    return Rect(r.layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy, r.name)
-
-
-@dataclass
-class Placed:
-    name: str
-    shapes: list[Rect]
-    terminals: dict[str, Rect]
-    layout: object = None
-    transform: tuple[int, int, bool, bool] = (0, 0, False, False)   # (dx, dy, fx, fy) of place()
-
-    def bbox(self, layers: tuple[str, ...] | None = None) -> Rect:
-        return bbox_of([s for s in self.shapes if layers is None or s.layer in layers], name=self.name)
-
-
-def _tf_like(p: "Placed", r: Rect) -> Rect:
-    """A rect of a placed device's layout record, in cell coordinates (the device's own transform)."""
-    return _tf(r, *p.transform)
-
-
-def probe(name: str, draw: Callable[[Builder], object]) -> tuple[list[Rect], object]:
-    """Draw a device at the origin of a scratch builder: its shapes (nm) and its layout record."""
-    tmp = Builder(name)
-    lay = draw(tmp)
-    return list(tmp.shapes), lay
-
-
-def place(b: Builder, name: str, draw: Callable[[Builder], object], dx: int, dy: int,
-          fx: bool = False, fy: bool = False) -> Placed:
-    """Draw a device at the origin, mirror it (x -> -x if fx, y -> -y if fy), move it by (dx, dy)."""
-    shapes, lay = probe(name, draw)
-    placed = [b.add(_tf(s, dx, dy, fx, fy)) for s in shapes]
-    terms = {k: _tf(v, dx, dy, fx, fy) for k, v in getattr(lay, "terminals", {}).items()}
-    return Placed(name, placed, terms, lay, (dx, dy, fx, fy))
-
-
-# ==================================================================================================
-# Routing: every statement names its net
-# ==================================================================================================
-@dataclass
-class Router:
-    b: Builder
-    shapes: list[tuple[str, Rect]] = field(default_factory=list)
-
-    def rect(self, net: str, layer: str, x0: int, y0: int, x1: int, y1: int) -> Rect:
-        r = self.b.box(layer, x0, y0, x1, y1, f"{net}.{layer}.{len(self.shapes)}")
-        self.shapes.append((net, r))
-        return r
-
-    def via(self, net: str, bottom: str, top: str, x0: int, y0: int, x1: int, y1: int) -> dict[str, list[Rect]]:
-        """A via stack filling the region from `bottom` up to `top` (cuts at minimum pitch)."""
-        out = via_stack(self.b, Rect(bottom, x0, y0, x1, y1, f"{net}.via"), bottom, top, f"{net}.via{len(self.shapes)}")
-        for layer, rects in out.items():
-            for r in rects:
-                self.shapes.append((net, r))
-        return out
-
-    def tag(self, net: str, shapes) -> None:
-        """Record already drawn shapes (device terminals) as belonging to `net`, for check_nets."""
-        for s in shapes:
-            self.shapes.append((net, s))
-
-    def check_nets(self) -> None:
-        """Shapes of different nets on one routing layer must keep that layer's spacing (met1.2, ...):
-        a route or a device moved by a changed size raises here instead of drawing a short."""
-        by_layer: dict[str, list[tuple[str, Rect]]] = {}
-        for net, s in self.shapes:
-            if s.layer in R.METAL_RULES:
-                by_layer.setdefault(s.layer, []).append((net, s))
-        bad = []
-        for layer, items in by_layer.items():
-            space = nm(R.METAL_RULES[layer][1])
-            for i, (na, a) in enumerate(items):
-                for nb, c in items[i + 1:]:
-                    if na != nb and a.spacing(c) < space:
-                        bad.append(f"{na} {a.name} / {nb} {c.name} on {layer}: {a.spacing(c):.0f} nm")
-        if bad:
-            raise LayoutRuleError("spine layout: nets too close: " + "; ".join(bad[:8]))
-
-    def label(self, net: str, metal: str, r: Rect) -> None:
-        """A net name (label purpose only, no port) at the centre of a shape of that net."""
-        cx, cy = (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2
-        self.b.label(metal, net, cx - cx % 5, cy - cy % 5)
 
 
 # ==================================================================================================
@@ -454,9 +363,9 @@ def draw_spine(cell: SpineCell) -> CellLayout:
     y_cap = y_clk[0] + 60
     cp = place(b, "CP", lambda t: draw_mim(t, dev["CP"]), capm_x0, y_cap)
     cn = place(b, "CN", lambda t: draw_mim(t, dev["CN"]), -capm_x0, y_cap, fx=True)
-    plate_p, plate_n = cp.layout.plate.moved(capm_x0, y_cap), _tf(cn.layout.plate, -capm_x0, y_cap, True, False)
+    plate_p, plate_n = cp.layout.plate.moved(capm_x0, y_cap), transformed(cn.layout.plate, -capm_x0, y_cap, True, False)
     capm_p = cp.layout.capm.moved(capm_x0, y_cap)
-    capm_n = _tf(cn.layout.capm, -capm_x0, y_cap, True, False)
+    capm_n = transformed(cn.layout.capm, -capm_x0, y_cap, True, False)
 
     # Tail: MT as two halves mirrored about MB (centred on x = 0).
     x_mb = -mb_lay.diff.w // 2
@@ -625,9 +534,9 @@ def draw_spine(cell: SpineCell) -> CellLayout:
     # ---- device terminals join the net check (every metal a device brings, by its net)
     for p, d_, g_, s_ in ((swp, INP, CLK, SP), (swn, INN, CLK, SN), (mta, TAIL, BIAS, VSS), (mtb, TAIL, BIAS, VSS),
                           (mb, BIAS, BIAS, VSS)):
-        r.tag(d_, [p.terminals["D"]] + [_tf_like(p, rr) for n_, rr in p.layout.sd_strips if n_ == "D"])
+        r.tag(d_, [p.terminals["D"]] + [p.to_cell(rr) for n_, rr in p.layout.sd_strips if n_ == "D"])
         r.tag(g_, [p.terminals["G"]])
-        r.tag(s_, [p.terminals["S"]] + [_tf_like(p, rr) for n_, rr in p.layout.sd_strips if n_ == "S"])
+        r.tag(s_, [p.terminals["S"]] + [p.to_cell(rr) for n_, rr in p.layout.sd_strips if n_ == "S"])
     role_net = {"S": TAIL, "A": OUTN, "B": OUTP, "GA": SP, "GB": SN}
     for s_ in pair.shapes:
         if s_.name in prow.roles:
@@ -657,17 +566,8 @@ def draw_spine(cell: SpineCell) -> CellLayout:
     b.set_boundary(Rect("prBoundary", -half_w, 0, half_w, top, "prBoundary"))
     _check_keepout(b, [capm_p, capm_n], keep)
     # Drawn about the mirror axis x = 0; delivered with the boundary's lower-left corner at (0, 0).
-    _shift(b, half_w, 0)
+    shift_all(b, half_w, 0)
     return from_builder(b, tuple(cell.ports))
-
-
-def _shift(b: Builder, dx: int, dy: int) -> None:
-    """Move everything a builder holds (shapes, pins, labels, boundary) by (dx, dy) nm."""
-    b.shapes = [s.moved(dx, dy) for s in b.shapes]
-    b.pins = [(net, s.moved(dx, dy)) for net, s in b.pins]
-    b.labels = [(metal, text, x + dx, y + dy) for metal, text, x, y in b.labels]
-    if b.boundary is not None:
-        b.boundary = b.boundary.moved(dx, dy)
 
 
 def _check_keepout(b: Builder, capms: list[Rect], keep: int) -> None:

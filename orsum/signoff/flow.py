@@ -30,6 +30,7 @@ from orsum.sim.results import BenchResult, Run
 from orsum.signoff.extract import extract
 from orsum.signoff.klayout_drc import run_klayout_drc
 from orsum.signoff.lvs import run_lvs
+from orsum.signoff import parasitics
 from orsum.signoff.magic_drc import run_magic_drc
 from orsum.signoff.verdict import SignoffError, Verdict
 from orsum.benches.common import source_commit
@@ -86,6 +87,16 @@ def boundary_area_mm2(gds: Path, cell: str) -> float:
     return abs(shapes[0].area()) * 1e-6   # um^2 -> mm^2
 
 
+def _mirror_nets(cell: str) -> dict[str, str] | None:
+    """The registered cell's P/N net mirror map; None for a cell the registry does not hold (test cells).
+    Every registered cell defines one (tests/test_signoff_parasitics.py holds that)."""
+    from orsum.cells.registry import CELLS, cell_class
+    if cell not in CELLS:
+        return None
+    mirror = getattr(cell_class(cell)(), "mirror_nets", None)
+    return None if mirror is None else dict(mirror)
+
+
 def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
     gds, schematic = build / f"{cell}.gds", build / f"{cell}.spice"
     for path in (gds, schematic):
@@ -122,6 +133,18 @@ def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
                                                 library="-"),
                              figures={"area_mm2": area}, units={"area_mm2": "mm²"})
         record.write(record_path)
+    pairs_path = build / "results" / "layout" / f"{parasitics.BENCH}-layout.result.json"
+    pairs_path.unlink(missing_ok=True)
+    mirror = _mirror_nets(cell)
+    if extraction.verdict.passed and mirror is not None:
+        figs, pairing = parasitics.figures(build / f"{cell}.pex_c.spice", mirror)
+        units = {k: "F" for k in figs}
+        units["pairs"] = "; ".join(f"{a}={b}" for a, b in pairing)
+        units["notes"] = ("capacitance between named nets of the C-only extraction (cthresh 0), each pair beside "
+                          "its mirror image (P and N halves)")
+        BenchResult(cell=cell, run=Run(bench=parasitics.BENCH, corner="layout", models="-", temp_c=27.0, vdd=1.8,
+                                       view="layout", seed=None, runs=1, commit=source_commit(), library="-"),
+                    figures=figs, units=units).write(pairs_path)
     summary: dict = {name: {"passed": v.passed, "failed_terms": v.failed_terms(), "report": str(v.report),
                             "messages": v.messages[:20]} for name, v in verdicts.items()}
     summary["area_mm2"] = area

@@ -232,11 +232,15 @@ _HSA_NOTE = "Compatibility modes selected: hs a"
 @dataclass(frozen=True)
 class SimLimits:
     """Count limits written into every deck (ngspice options): DC iterations, DC-sweep iterations,
-    transient iterations per time point, gmin and source steps."""
+    transient iterations per time point, gmin and source steps.
+
+    gminsteps = 1 is ngspice's own default and selects its dynamic gmin stepping; a count above 1 selects
+    the fixed SPICE3 ladder instead, which failed on the amplifier cell at ff/-40 C (and on its comparator
+    load's bistable latch) where the dynamic stepping converges."""
     itl1: int = 200
     itl2: int = 100
     itl4: int = 20
-    gminsteps: int = 20
+    gminsteps: int = 1
     srcsteps: int = 20
 
     def option_line(self) -> str:

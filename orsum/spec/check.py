@@ -47,8 +47,7 @@ class FigureMap:
     beside: tuple[str, ...] = ()           # figures printed next to it (e.g. the plain sigma)
 
 
-# Row -> bench figure. The stretch rows' benches/figures (cmp_mc, cmp_noise) are this module's proposal
-# for the comparator benches, which are not built yet.
+# Row -> bench figure. σ_os,cmp and v_n,cmp are the comparator's benches (orsum.benches.cmp_mc, cmp_noise).
 ROW_FIGURES: dict[str, FigureMap] = {
     "I_slice": FigureMap("frames", "I_frames_A", "A", beside=("I_op_A",)),
     "A_v": FigureMap("ac", "A_v_dB", "dB"),
@@ -80,6 +79,15 @@ class CellClaim:
 # amplifier loaded by a stand-in for the comparator (specification, section 2), so the unmet list keeps
 # every one of them until the slice and the amplifier cell with the real comparator load are measured.
 CELL_ROWS: dict[str, CellClaim] = {
+    "amplifier": CellClaim(
+        rows=("A_v", "f_3dB", "v_n"),
+        note="the baseband amplifier cell with its bias, loaded as section 2 states: 0.5 pF from each output "
+             "to VSS plus the comparator cell's own netlist of the same view (its clock static at the level "
+             "that loads more, named in each record). Its own σ_os is measured and printed; the σ_os row is "
+             "the channel slice's."),
+    "comparator": CellClaim(
+        rows=("σ_os,cmp", "v_n,cmp"),
+        note="the StrongARM comparator cell; its rows are stretch rows: measured, printed, gating nothing."),
     "spine": CellClaim(
         rows=("A_v", "f_3dB", "v_n", "σ_os", "I_slice", "area"),
         partial_rows=("A_v", "f_3dB", "v_n", "I_slice", "σ_os", "area"),

@@ -11,6 +11,7 @@ datasheet differs only where a figure changed.
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 from typing import Sequence
@@ -19,6 +20,8 @@ from orsum.sim.results import BenchResult
 from orsum.spec.check import (CELL_ROWS, INPUT_ERRORS, RESULT_GLOB, CellClaim, CellReport, CornerResult,
                               Measurement, RowResult, check_cell, load)
 from orsum.spec.specification import REPO_ROOT, Specification
+from orsum.spec.targets import TARGETS, judge
+from orsum.signoff.parasitics import BENCH as PEX_PAIRS
 from orsum.views.atomic import write_atomic
 
 DEFAULT_OUT = REPO_ROOT / "docs" / "datasheets"
@@ -148,6 +151,9 @@ def render(spec: Specification, report: CellReport) -> str:
             rows.append([r.row.id, v.view] + [_corner_cell(r, by.get(lb)) for lb in labels])
     out += _table(["row", "view"] + labels, rows)
     out += _beside_library(spec, report)
+    out += _targets(spec, report)
+    out += _pex_pairs(report)
+    out += _further_figures(report)
     out += _conditions(report)
     out += _bias_and_crosschecks(report)
     problems = [f"- {r.row.id} at {v.view}{'' if v.gating else ' (reported beside)'}: " + "; ".join(v.problems())
@@ -179,6 +185,63 @@ def _beside_library(spec: Specification, report: CellReport) -> list[str]:
                          "seed", "runs", "commit", "against the limit"), rows)
 
 
+def _targets(spec: Specification, report: CellReport) -> list[str]:
+    """The project's design targets for the cell (orsum.spec.targets): worst figure per view, gating nothing."""
+    if report.cell not in TARGETS:
+        return []
+    views = tuple(spec.signoff_views) + tuple(spec.extraction.reported_views)
+    rows = []
+    for t in judge(report.cell, report.records, views):
+        fig = "-" if t.worst is None else f"{t.worst * t.target.scale:.4g} {t.target.unit}"
+        rows.append([t.target.label, t.target.text(), t.view, fig, t.corner or "-",
+                     t.record.run.commit if t.record else "-", t.status])
+    out = ["", "## Design targets (the project's, not the specification's limits)", "",
+           "Targets set for margin over the specification; each is the worst figure over the corners of section 4 "
+           "per view, on the combined library. They gate nothing; a missed target is printed as MISSED.", ""]
+    out += _table(("target", "aim", "view", "worst", "corner", "commit", "status"), rows)
+    out += [""] + [f"- {t.label}: {t.why}" for t in TARGETS[report.cell] if t.why]
+    return out
+
+
+def _pex_pairs(report: CellReport) -> list[str]:
+    """The extracted capacitance of each pair of named nets beside its P/N mirror (orsum.signoff.parasitics)."""
+    recs = [b for b in report.records if b.run.bench == PEX_PAIRS]
+    if not recs:
+        return []
+    out = ["", "## Extracted P/N capacitance pairs (C-only extraction)", "",
+           "Capacitance between named nets, each pair beside its mirror image; a symmetric layout shows equal "
+           "figures. Pairs below 0.01 fF on both sides are left out.", ""]
+    rows = []
+    for b in recs:
+        for item in b.units.get("pairs", "").split("; "):
+            if "=" not in item:
+                continue
+            ka, kb = item.split("=")
+            ca, cb = b.figures.get(ka, math.nan), b.figures.get(kb, math.nan)
+            if max(abs(ca), abs(cb)) < 1e-17:
+                continue
+            name = lambda k: k[2:-2].replace("__", "–")       # noqa: E731  C_A__B_F -> A–B
+            rows.append([name(ka), f"{ca * 1e15:.3f} fF", name(kb), f"{cb * 1e15:.3f} fF",
+                         f"{(ca - cb) * 1e15:+.3f} fF", b.run.commit])
+    return out + _table(("pair", "C", "mirror pair", "C", "difference", "commit"), rows)
+
+
+def _further_figures(report: CellReport) -> list[str]:
+    """Every figure of the records that no claimed row reads (e.g. the amplifier's own offset Monte Carlo,
+    the comparator's decision time and current), per bench, view and corner."""
+    unused = [b for b in report.unused if b.run.bench != PEX_PAIRS]
+    if not unused:
+        return []
+    recs = sorted(unused, key=lambda b: (b.run.bench, b.run.view, b.run.corner, b.run.library))
+    out = ["", "## Further measured figures (no row of the specification reads them)", ""]
+    out += _table(("bench", "view", "corner", "models", "library", "seed", "runs", "commit", "figures"),
+                  [(b.run.bench, b.run.view, b.run.corner, b.run.models, b.run.library,
+                    "-" if b.run.seed is None else str(b.run.seed), str(b.run.runs), b.run.commit,
+                    ", ".join(f"{k} {b.figures[k]:.4g}{(' ' + b.units[k]) if k in b.units else ''}"
+                              for k in sorted(b.figures))) for b in recs])
+    return out
+
+
 def _conditions(report: CellReport) -> list[str]:
     """The load and the conditions each bench wrote into its records (distinct texts only)."""
     loads = sorted({b.units["load"] for b in report.records if "load" in b.units})
@@ -205,7 +268,8 @@ def _bias_and_crosschecks(report: CellReport) -> list[str]:
     if ops:
         out += ["", "## Bias point (op bench)", "",
                 "The input common mode is set by the source that drives INP/INN, outside the cell; the op bench "
-                "applies the value below with zero differential input and CLK held at VDD.", ""]
+                "applies the value below with zero differential input (and CLK held at VDD, for a cell with a "
+                "clock).", ""]
         out += _table(("view", "corner", "input common mode", "output common mode", "output offset", "commit"),
                       [(b.run.view, b.run.corner, f"{b.figures['V_in_cm_V']:g} V",
                         f"{b.figures['V_out_cm_V']:.4g} V", f"{b.figures['V_out_diff_V'] * 1e3:.4g} mV", b.run.commit)
