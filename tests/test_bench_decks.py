@@ -649,12 +649,15 @@ def case_files(run: RunId) -> tuple[str, str]:
             (r"(?m)^(\.lib \S+) tt(_mm)?$", rf"\1 {section}"),
             (r"(?m)^\.temp 27$", f".temp {corner.temp_c:g}"),
             (rf"(?m)^(\.include \S+/){case_cell}\.spice$", r"\g<1>" + NETLIST[run.view].format(cell=case_cell))]
-    if folder.name == "amplifier":          # its load: the comparator's netlist of the same view
-        subs.append((r"(?m)^(\.include \S+/)comparator\.spice$",
-                     r"\g<1>" + NETLIST[run.view].format(cell="comparator")))
     for pattern, new in subs:
         deck, n = re.subn(pattern, new, deck)
         assert n == 1, f"case deck {CASE_BENCH[run.bench]}: {pattern!r} matched {n} times"
+    # the partner cell's netlist (the amplifier's comparator load; the amplifier driving the comparator in
+    # the kickback bench), where the case includes one: the same view's
+    partner = {"amplifier": "comparator", "comparator": "amplifier"}.get(case_cell)
+    if partner:
+        deck = re.sub(rf"(?m)^(\.include \S+/){partner}\.spice$",
+                      r"\g<1>" + NETLIST[run.view].format(cell=partner), deck)
     record = json.loads((folder / f"{CASE_BENCH[run.bench]}.result.json").read_text())
     record["run"].update(corner=corner.name, models=section, temp_c=corner.temp_c, view=run.view)
     record["cell"] = run.cell

@@ -76,7 +76,7 @@ def test_mc_deck(tmp_path):
     assert "dowhile orsum_run < 50" in lines and "  dowhile orsum_s < 9" in lines
     assert "stop when v(xdut.xp) < 0.18" in lines and "stop when v(xdut.xn) < 0.18" in lines
     # one clock edge, read 5 ns after its 50 % point; largest step the clock edge
-    assert "    tran 1e-11 5.25e-09 0 1e-10" in lines
+    assert "    tran 1e-11 2.025e-08 0 1e-10" in lines
     assert "    alter vd dc = $&orsum_x" in lines
     beside = _lines(cmp_mc.deck(s, corner("slow_extreme"), runs=50, seed=123, library=BESIDE_LIBRARY))
     assert re.fullmatch(r"\.lib \S+/libs\.tech/ngspice/sky130\.lib\.spice ss_mm", beside[1])
@@ -116,6 +116,21 @@ def test_noise_deck(tmp_path):
     # the spread sequence runs without stop rules, the noisy decisions with them
     i_seq = lines.index("wrdata spread.dat v(outp) v(outn)")
     assert "delete all" in lines[:i_seq] and "stop when v(xdut.xp) < 0.18" in lines[i_seq:]
+
+
+def test_noise_deck_analytic_form_stops_after_the_threshold(tmp_path):
+    # The analytic form (the R+C extraction's): integration time, .noise and the threshold, no noisy
+    # decisions and no spread sequence; its keys hold no level and no noisy decision.
+    s = setup_for(tmp_path)
+    full = _lines(cmp_noise.deck(s, corner("typical"), seed=77))
+    short = _lines(cmp_noise.deck(s, corner("typical"), seed=77, probit=False))
+    assert short[-2:] == [".endc", ".end"] and short[:-2] == full[:len(short) - 2]
+    assert "noise v(xdut.dp,xdut.dn) vd lin 1 $&orsum_fnb $&orsum_fnb" in short
+    assert 'echo "RESULT threshold_V $&orsum_mu0"' in short
+    assert not any("trrandom] =" in x or "orsum_j <" in x or "spread.dat" in x for x in short)
+    keys = cmp_noise.keys(probit=False)
+    assert not any(k.startswith("level_") for k in keys)
+    assert len(keys) < len(cmp_noise.keys())
 
 
 def test_noise_levels_and_step():

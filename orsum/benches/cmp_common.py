@@ -46,8 +46,10 @@ CLEAN_FRACTION = 0.1        # a clean output is within this fraction of VDD from
 # CLEAN_FRACTION * VDD (ngspice `stop when`; those nodes sit at VDD in reset, so the rule cannot fire
 # before the evaluation, whatever state the output latch came out of the operating point in). The other
 # node must then be above VDD / 2 (the latch has committed), else the step fails. A step that has not
-# committed READ_AFTER_EDGE_S after the 50 % point of the clock edge fails too.
-READ_AFTER_EDGE_S = 5e-9
+# committed READ_AFTER_EDGE_S after the 50 % point of the clock edge fails too: 20 ns, within the 25 ns
+# evaluation half period the comparator has at f_s (5 ns was too short for a bisection step a few uV from
+# the threshold on the R+C extraction at ss/125 C, where the latch regenerates about three times slower).
+READ_AFTER_EDGE_S = 20e-9
 RESET_S = 0.2e-9            # reset phase before the first rising edge of a single-decision transient
 # Internal nodes of the cell the benches probe, as the comparator's netlist names them (each view must
 # keep these net names): the integration nodes (drains of the input pair) and the regeneration nodes

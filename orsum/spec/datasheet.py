@@ -170,9 +170,13 @@ def _beside_library(spec: Specification, report: CellReport) -> list[str]:
         for v in r.views:
             for c in v.beside:
                 for m in c.measurements:
-                    within = r.row.limit.passes(m.value)
-                    rows.append([r.row.id, v.view, _with_beside(r, m), r.row.limit.text, *_run_cells(m),
-                                 "within the limit" if within else "ABOVE the limit (gates nothing)"])
+                    if not r.row.binding:
+                        against = "stretch row: printed, no limit"
+                    elif r.row.limit.passes(m.value):
+                        against = "within the limit"
+                    else:
+                        against = "ABOVE the limit (gates nothing)"
+                    rows.append([r.row.id, v.view, _with_beside(r, m), r.row.limit.text, *_run_cells(m), against])
     if not rows and not any(r.row.id in spec.models.beside_rows for r in report.rows):
         return []
     out = ["", f"## Beside: the micro-binned library ({spec.models.beside})", "",

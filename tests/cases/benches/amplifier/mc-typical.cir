@@ -3,6 +3,7 @@
 .lib /kit/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include /build/amplifier/amplifier.spice
 .temp 27
+.option klu
 VDD vdd 0 dc 1.8
 VSS vss 0 dc 0
 Vcm cm 0 dc 0.9

@@ -29,7 +29,7 @@ let orsum_hm = mag(v(outp)-v(outn))
 wrdata hband.dat orsum_hm
 setseed 1234
 reset
-tran 1e-09 2.1e-05 0 2.5e-09
+tran 1e-09 1.1e-05 0 2.5e-09
 linearize v(outp) v(outn) i(vdd) i(einp)
 wrdata tran.dat v(outp) v(outn) i(vdd) i(einp)
 .endc

@@ -34,7 +34,7 @@ held to two cores (`taskset`, so JOBS=2): `make run` 8.4 min (the benches 8.0 of
 |---|---|
 | `make views CELL=spine` | `build/spine/spine.{spice,gds,lef}` from the cell's dataclass; an unknown cell fails. `CELL` (one cell) or `CELLS` (a list) narrows every target below; by default every cell |
 | `make signoff` | Magic drc(full), KLayout sky130A_mr.drc (FEOL, BEOL, off-grid, floating metal), Magic extraction (LVS, C, R+C), Netgen LVS with port order; reports under `build/<cell>/signoff/`, each failed gate's reason on the console. An earlier run's extracted netlists are deleted first |
-| `make benches` | op, frames (supply current over whole frames with CLK at f_CLK), ac, noise, Monte Carlo offset (and again on the micro-binned model library, printed beside), transient cross-checks, at the three corners, on the schematic and both extractions. The benches refuse an extraction that the last sign-off did not pass or that belongs to other views |
+| `make benches` | each cell's benches (`orsum/benches/suite.py`, CELL_BENCHES) at the three corners, on the schematic and both extractions. Spine and amplifier: op, frames (spine only: supply current over whole frames with CLK at f_CLK), ac (gain, bandwidth, input capacitance), noise, Monte Carlo offset (and again on the micro-binned model library, printed beside), transient cross-checks. Comparator: noise (analytic and transient probit), decisions (ramp, decision time, current), offset Monte Carlo, kickback with the amplifier driving it. The amplifier is loaded by the comparator's own netlist of the same view; the comparator's input common mode is the amplifier's measured output common mode. The few benches left off a view for their cost are listed, with the reason, in NOT_ON_VIEW. The benches refuse an extraction that the last sign-off did not pass or that belongs to other views |
 | `make datasheet` | `build/docs/datasheets/<cell>.md`, every figure with the run and model library that made it |
 | `make unmet` | the one list of unmet rows, cells, benches, proofs and faults (`UNMET ...` lines, then a count), from the built cells' results only |
 | `make metgate` / `make metrecord` | fail if a row recorded as met is now missed / add newly met rows to the record |
@@ -59,14 +59,16 @@ reports as built. A run leaves `git status` clean.
 ```
 orsum/pdk            kit facts (paths, layers, rules, the two model libraries), each with where it was read
 orsum/devices        MOSFET, MIM capacitor and poly resistor dataclasses, their SPICE lines and gdstk drawings
-orsum/layout         layout primitives: grid-checked builder, vias, taps, generator-side rule checks
-orsum/cells          cells (spine) as dataclasses, their netlists and layouts; the registry of cells
+orsum/layout         layout primitives: grid-checked builder, vias, taps, generator-side rule checks, and the
+                     placement layer (rows, mirrored twins, tracks, straps and via stacks, rings, pins)
+orsum/cells          cells (spine, amplifier, comparator) as dataclasses, their netlists and layouts; the registry
 orsum/views          SPICE / GDS / LEF writers (atomic)
 orsum/netlist_text   the one reader of SPICE text (logical lines, tokens, .subckt definitions)
 orsum/sim            ngspice runner, corners, the result record every bench writes
 orsum/benches        one module per bench, and the suite that runs them per corner
 orsum/signoff        Magic DRC, KLayout DRC, extraction, Netgen LVS: one Verdict type; flow.py runs them all
-orsum/spec           specification parser, row check, unmet list, met-rows record, datasheet writer
+orsum/spec           specification parser, row check, unmet list, met-rows record, datasheet writer, the
+                     project's design targets (printed, gating nothing)
 orsum/model          the numpy model, its agreement check and its report
 tests/               cases/ (inputs the project writes), faults/ (deliberate bugs, applied to copies)
 ```
@@ -83,6 +85,13 @@ whole frames. Its report, with every figure's run: `docs/model-report.md`.
 
 ## The cells
 
+- `amplifier` — the baseband amplifier with its bias: a cascoded, resistively loaded NMOS pair (352/0.15
+  per side), tail and cascode bias from one resistor string and diode from VDD. Input common mode 0.9 V
+  (set outside the cell); loaded as the specification says, with 0.5 pF per output and the comparator
+  cell's own netlist. It claims A_v, f_3dB and v_n. Figures: `docs/datasheets/amplifier.md`.
+- `comparator` — the StrongARM latch: clocked NMOS tail and input pair, cross-coupled latch, PMOS resets,
+  buffer inverters and a NOR latch that holds the decision for the period. Its rows σ_os,cmp and v_n,cmp
+  are stretch rows (printed). Figures: `docs/datasheets/comparator.md`.
 - `spine` — two NMOS sampling switches onto 14 x 14 um MIM capacitors and a resistively loaded NMOS
   differential pair with its own bias (poly resistor into a diode-connected NMOS, mirrored into the tail).
   Input common mode 0.9 V, set by the driving source. Its amplifier is a first cut loaded by a stand-in
