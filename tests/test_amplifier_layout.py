@@ -325,3 +325,16 @@ def test_variants_draw_cleanly(name):
     assert generator_rule_errors(res.builder) == []
     assert list(res.pins) == list(PORTS)
     assert max(min(s.w, s.h) for s in res.builder.on_layer("met2")) <= WIDE_M2_NM
+
+
+def test_an_odd_tail_finger_count_draws_as_unequal_halves():
+    # Fault F1's quarter tail (5 fingers) must still draw, so that the specification check (not the
+    # generator) is what catches it: half a takes the extra finger.
+    import dataclasses
+    from orsum.cells.amplifier_layout import _half
+    cell = dataclasses.replace(AmplifierCell(), tail=Mosfet("MT", "nfet", w_um=40.0, l_um=0.5, nf=5))
+    assert draw_amplifier(cell).ports == PORTS          # drawn, nets checked (Router.check_nets)
+    a, b = _half(cell.tail, "a"), _half(cell.tail, "b")
+    assert (a.nf, b.nf) == (3, 2) and a.w_um + b.w_um == cell.tail.w_um and a.finger_w_um == b.finger_w_um == 8.0
+    even_a, even_b = _half(AmplifierCell().tail, "a"), _half(AmplifierCell().tail, "b")
+    assert (even_a.nf, even_a.w_um) == (even_b.nf, even_b.w_um) == (10, 80.0)

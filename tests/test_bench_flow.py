@@ -90,7 +90,7 @@ def test_figures_are_consistent(typical_suite):
     assert f["ac"]["f_3dB_Hz"] > 100e3
     assert f["mc"]["sigma_os_upper95_V"] > f["mc"]["sigma_os_V"] > 0
     assert f["tran"]["xcheck_failures"] == 0
-    assert [c.passed for c in outs["tran"].checks] == [True] * 4
+    assert [c.passed for c in outs["tran"].checks] == [True] * 5
     # The MC mean gain and the .ac gain are of the same circuit at the same point.
     assert f["mc"]["A_v_mc_mean"] == pytest.approx(f["ac"]["A_v_re"], rel=0.05)
 

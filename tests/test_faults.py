@@ -143,7 +143,7 @@ def test_every_patch_says_it_is_a_deliberate_test_bug_and_applies(tmp_path):
 # ------------------------------------------------------------------------------------------ F1
 # The device line each F1 patch must put into the generated schematic.
 F1_LINE = {"spine": "XMT TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2",
-           "amplifier": "XMT TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=640 L=0.5 nf=80"}
+           "amplifier": "XMT TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=5"}
 
 
 @pytest.mark.flow

@@ -100,8 +100,11 @@ def _require(cond: bool, what: str) -> None:
 
 
 def _half(dev: Mosfet, suffix: str) -> Mosfet:
-    _require(dev.nf % 2 == 0, f"{dev.name} has odd nf {dev.nf}; it is drawn as two mirrored halves")
-    return Mosfet(dev.name + suffix, dev.polarity, round(dev.w_um / 2, 6), dev.l_um, dev.nf // 2)
+    """Half "a" or "b" of a device drawn as two halves: nf/2 fingers each, mirror images of each other.
+    An odd finger count (e.g. fault F1's quarter tail) gives half a the extra finger; the halves are then
+    no mirror images, so such a size is drawable but not matched."""
+    nf = (dev.nf + 1) // 2 if suffix == "a" else dev.nf // 2
+    return Mosfet(dev.name + suffix, dev.polarity, round(dev.finger_w_um * nf, 6), dev.l_um, nf)
 
 
 def _pair_row(b: Builder, a: Mosfet, c: Mosfet, name: str) -> PairRow:
@@ -229,7 +232,13 @@ def draw_amplifier(cell: AmplifierCell) -> CellLayout:
     mt_m1_x1 = max(s.x1 for s in mt_shapes if s.layer == "met1")
     x_mta = snap_down(mb_g0 - 200 - mt_m1_x1)
     mta = place(b, "MTa", lambda t: draw_mosfet(t, mt_half), x_mta, y_t)
-    mtb = place_mirror(b, "MTb", lambda t: draw_mosfet(t, _half(dev["MT"], "b")), mta, 0)
+    if dev["MT"].nf % 2 == 0:
+        mtb = place_mirror(b, "MTb", lambda t: draw_mosfet(t, _half(dev["MT"], "b")), mta, 0)
+    else:       # the smaller half b mirrored, its inner edge as far right of the axis as a's is left of it
+        mtb_shapes, _ = probe("MTb", lambda t: draw_mosfet(t, _half(dev["MT"], "b")))
+        mtb_m1_x1 = max(s_.x1 for s_ in mtb_shapes if s_.layer == "met1")
+        mtb = place(b, "MTb", lambda t: draw_mosfet(t, _half(dev["MT"], "b")), mtb_m1_x1 - x_mta - mt_m1_x1, y_t,
+                    fx=True)
     mb = place(b, "MB", lambda t: draw_mosfet(t, dev["MB"]), x_mb, y_t)
     # Input pair row, centred; cascodes above it.
     pair = place(b, "MI", pair_draw, x_pair, y_p)
@@ -288,12 +297,16 @@ def draw_amplifier(cell: AmplifierCell) -> CellLayout:
         g_ = p.terminals["G"]
         r.via(BIAS, "met1", "met2", g_.x0, y_bias[0], g_.x1, y_bias[1])
     rb2_b = rb2.terminals["B"]
-    bias_x0 = snap_down((rb2_b.x0 + rb2_b.x1) // 2 - BIAS_PAD // 2)
+    head_x0 = snap_down((rb2_b.x0 + rb2_b.x1) // 2 - BIAS_PAD // 2)
+    # The run climbs outside the guard ring: under RB2's far head when that lies beyond the ring, else
+    # just outside the ring with a met3 jog over to the head (a wide tail row, e.g. fault F1's x4 tail).
+    bias_x0 = max(head_x0, snap_up(ring_x + TAP_H_NM, 10))
     bias_x = (bias_x0, bias_x0 + BIAS_PAD)
-    _require(bias_x[0] >= ring_x + TAP_H_NM, "RB2's far head lies over the guard ring: the BIAS run has no margin")
     r.rect(BIAS, "met2", mta.terminals["G"].x0, y_bias[0], bias_x[1], y_bias[1])
     r.via(BIAS, "met2", "met3", bias_x[0], y_bias[0], bias_x[1], y_bias[1])
-    r.via(BIAS, "met1", "met3", bias_x[0], rb2_b.y0, bias_x[1], rb2_b.y1)
+    r.via(BIAS, "met1", "met3", head_x0, rb2_b.y0, head_x0 + BIAS_PAD, rb2_b.y1)
+    if bias_x0 != head_x0:
+        r.rect(BIAS, "met3", head_x0, rb2_b.y0, bias_x[1], rb2_b.y1)
     r.rect(BIAS, "met3", bias_x[0] + 200, y_bias[0], bias_x[1] - 200, rb2_b.y1)
     r.label(BIAS, "met1", mbd)
 
