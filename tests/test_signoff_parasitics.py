@@ -8,7 +8,7 @@ import pytest
 from orsum.signoff.parasitics import figures, mirror_pairs, pair_capacitance
 from orsum.signoff.verdict import SignoffError
 
-CASE = Path(__file__).resolve().parent / "cases" / "parasitics" / "pairs.pex_c.spice"
+CASE = Path(__file__).resolve().parent / "cases" / "parasitics" / "pairs_c_only.cir"
 MIRROR = {"INP": "INN", "OUTP": "OUTN"}
 
 

@@ -1,4 +1,4 @@
-* a hand-written C-only extraction: two halves, one pair uneven, one Magic-named net
+* a hand-written C-only extraction (written by the project, not by Magic): two halves, one pair uneven, one Magic-named net
 .subckt halves VDD VSS INP INN OUTP OUTN
 C0 INP VSS 1.5f
 C1 INN VSS 1.25f
