@@ -99,3 +99,21 @@ def sample_sigma(values: Sequence[float]) -> float:
         raise StatsError(f"a sample sigma needs at least 2 values, got {n}")
     mean = math.fsum(values) / n
     return math.sqrt(math.fsum((v - mean) ** 2 for v in values) / (n - 1))
+
+
+def offset_figures(offsets: Sequence[float], confidence: float) -> dict[str, float]:
+    """The offset Monte Carlo's figures from per-run offsets: the sample sigma, its upper bound at the
+    confidence (two-sided, the judged one; and one-sided, printed beside), the mean, the largest magnitude
+    and the run count."""
+    runs = len(offsets)
+    if runs < 2:
+        raise StatsError(f"{runs} offsets: a sample sigma needs two or more")
+    sigma = sample_sigma(offsets)
+    return {
+        "sigma_os_V": sigma,
+        "sigma_os_upper95_V": sigma_upper_bound(sigma, runs, confidence, two_sided=True),
+        "sigma_os_upper95_1s_V": sigma_upper_bound(sigma, runs, confidence, two_sided=False),
+        "mean_os_V": math.fsum(offsets) / runs,
+        "max_abs_os_V": max(abs(v) for v in offsets),
+        "runs": float(runs),
+    }

@@ -8,6 +8,8 @@ or a device moved into another net's shapes (Router.check_nets) instead of drawi
 """
 from __future__ import annotations
 
+from layout_checks import assert_on_grid, assert_pins_at_the_edges
+
 import pytest
 
 import orsum.cells.amplifier_layout as AL
@@ -64,24 +66,7 @@ def test_pins_match_the_ports_in_order(amp):
     assert list(amp.pins) == list(PORTS) == list(CELL.ports), "pins are written in the schematic's port order"
     assert [net for net, _ in amp.builder.pins] == list(PORTS)
     assert amp.ports == tuple(PORTS)
-    bx0, by0, bx1, by1 = amp.boundary
-    labels = {(lab.text, lab.layer, lab.texttype): lab.origin for lab in amp.cell.labels}
-    for port, shapes in amp.pins.items():
-        assert len(shapes) == 1
-        metal, (x0, y0, x1, y1) = shapes[0]
-        assert metal in R.ROUTING_LAYERS
-        pin = R.pin_layer(metal)
-        assert any((p.layer, p.datatype) == pin.spec and
-                   tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-                   == tuple(round(v, 4) for v in (x0, y0, x1, y1))
-                   for p in amp.cell.polygons), f"{port}: no {metal}.pin rectangle"
-        lab = R.label_layer(metal)
-        ox, oy = labels[(port, lab.layer, lab.datatype)]
-        assert x0 < ox < x1 and y0 < oy < y1, f"{port}: label not over its pin"
-        assert min(abs(x0 - bx0), abs(x1 - bx1), abs(y0 - by0), abs(y1 - by1)) < 1e-9, f"{port} not at an edge"
-    for port, edge in (("VDD", by1), ("VSS", by0)):
-        metal, (x0, y0, x1, y1) = amp.pins[port][0]
-        assert metal == "met1" and (x0, x1) == (bx0, bx1) and y1 - y0 >= 0.9 - 1e-9 and edge in (y0, y1)
+    assert_pins_at_the_edges(amp)
 
 
 def test_inputs_enter_at_the_sides_and_outputs_leave_at_the_top(amp):
@@ -110,12 +95,7 @@ def test_area_is_below_the_budget(amp):
 
 
 def test_every_coordinate_on_grid(amp):
-    def on(v: float) -> bool:
-        return abs(v * 1000 / 5 - round(v * 1000 / 5)) < 1e-6
-    for poly in amp.cell.polygons:
-        assert all(on(x) and on(y) for x, y in poly.points), poly.bounding_box()
-    for lab in amp.cell.labels:
-        assert on(lab.origin[0]) and on(lab.origin[1]), lab.text
+    assert_on_grid(amp)
 
 
 def test_internal_nets_are_labelled(amp):

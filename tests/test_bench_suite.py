@@ -85,12 +85,13 @@ def test_a_bench_of_another_cell_is_refused(tmp_path):
         run_corner(setup, corner("typical"), SuiteOptions(benches=("ac",)))
 
 
-def test_the_amplifiers_offset_monte_carlo_runs_on_its_schematic_only():
+def test_the_benches_left_off_a_view_are_the_listed_ones():
     from orsum.benches.suite import view_benches
-    assert {"mc", "mc_beside"} <= set(view_benches("amplifier", "schematic"))
+    assert view_benches("amplifier", "schematic") == CELL_BENCHES["amplifier"]
     for view in ("extracted_rc", "extracted_c"):
         assert not {"mc", "mc_beside"} & set(view_benches("amplifier", view))
-        assert {"op", "ac", "noise", "tran"} <= set(view_benches("amplifier", view))
+        assert {"op", "ac", "noise"} <= set(view_benches("amplifier", view))
         assert view_benches("spine", view) == CELL_BENCHES["spine"]
+    assert "tran" in view_benches("amplifier", "extracted_c") and "tran" not in view_benches("amplifier", "extracted_rc")
     assert view_benches("comparator", "extracted_c") == CELL_BENCHES["comparator"]
     assert view_benches("comparator", "extracted_rc") == ("cmp_noise", "cmp_decide")

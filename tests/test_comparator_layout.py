@@ -3,6 +3,8 @@ tool runs here; the project's sign-off flow (orsum.signoff.flow) signs the cell 
 DRC, extraction and Netgen LVS."""
 from __future__ import annotations
 
+from layout_checks import assert_on_grid, assert_pins_at_the_edges
+
 import dataclasses
 
 import pytest
@@ -48,23 +50,7 @@ def _mirror_misses(b: Builder) -> list[str]:
 def test_pins_are_the_ports_in_order(comp):
     assert list(comp.pins) == list(CELL.ports)
     assert [net for net, _ in comp.builder.pins] == list(CELL.ports), "the order pins are written is the port order"
-    labels = {(lab.text, lab.layer, lab.texttype): lab.origin for lab in comp.cell.labels}
-    bx0, by0, bx1, by1 = comp.boundary
-    for port, shapes in comp.pins.items():
-        assert len(shapes) == 1
-        metal, (x0, y0, x1, y1) = shapes[0]
-        assert metal in R.ROUTING_LAYERS
-        pin = R.pin_layer(metal)
-        assert any((p.layer, p.datatype) == pin.spec and
-                   tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-                   == tuple(round(v, 4) for v in (x0, y0, x1, y1)) for p in comp.cell.polygons), port
-        lab = R.label_layer(metal)
-        ox, oy = labels[(port, lab.layer, lab.datatype)]
-        assert x0 < ox < x1 and y0 < oy < y1, f"{port}: label not over its pin"
-        assert min(abs(x0 - bx0), abs(x1 - bx1), abs(y0 - by0), abs(y1 - by1)) < 1e-9, f"{port} not at an edge"
-    for port, edge in (("VDD", by1), ("VSS", by0)):
-        metal, (x0, y0, x1, y1) = comp.pins[port][0]
-        assert metal == "met1" and (x0, x1) == (bx0, bx1) and y1 - y0 >= 0.9 - 1e-9 and edge in (y0, y1)
+    assert_pins_at_the_edges(comp)
 
 
 def test_input_and_output_pins_are_mirror_images(comp):
@@ -87,12 +73,7 @@ def test_boundary_is_set_and_holds_every_shape(comp):
 
 
 def test_every_coordinate_on_grid(comp):
-    def on(v: float) -> bool:
-        return abs(v * 1000 / 5 - round(v * 1000 / 5)) < 1e-6
-    for poly in comp.cell.polygons:
-        assert all(on(x) and on(y) for x, y in poly.points), poly.bounding_box()
-    for lab in comp.cell.labels:
-        assert on(lab.origin[0]) and on(lab.origin[1]), lab.text
+    assert_on_grid(comp)
 
 
 def test_generator_rule_checks(comp):

@@ -13,6 +13,8 @@ PolyResistor.spice writes too (see test_resistor_layout). A missing tool is a fa
 """
 from __future__ import annotations
 
+from layout_checks import assert_on_grid, assert_pins_at_the_edges
+
 import re
 from pathlib import Path
 
@@ -79,34 +81,11 @@ def test_cell_is_flat_and_has_the_boundary_layer(spine):
 def test_pins_on_pin_purpose_with_labels_at_the_edges(spine):
     assert list(spine.pins) == list(PORTS), "pins are written in the schematic's port order"
     assert [net for net, _ in spine.builder.pins] == list(PORTS)
-    bx0, by0, bx1, by1 = spine.boundary
-    labels = {(lab.text, lab.layer, lab.texttype): lab.origin for lab in spine.cell.labels}
-    for port, shapes in spine.pins.items():
-        assert len(shapes) == 1
-        metal, (x0, y0, x1, y1) = shapes[0]
-        assert metal in R.ROUTING_LAYERS
-        pin = R.pin_layer(metal)
-        assert any((p.layer, p.datatype) == pin.spec and
-                   tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-                   == tuple(round(v, 4) for v in (x0, y0, x1, y1))
-                   for p in spine.cell.polygons), f"{port}: no {metal}.pin rectangle"
-        lab = R.label_layer(metal)
-        ox, oy = labels[(port, lab.layer, lab.datatype)]
-        assert x0 < ox < x1 and y0 < oy < y1, f"{port}: label not over its pin"
-        assert min(abs(x0 - bx0), abs(x1 - bx1), abs(y0 - by0), abs(y1 - by1)) < 1e-9, f"{port} not at an edge"
-    # supply pins: full-width met1 rails, at least 0.9 um wide
-    for port, edge in (("VDD", by1), ("VSS", by0)):
-        metal, (x0, y0, x1, y1) = spine.pins[port][0]
-        assert metal == "met1" and (x0, x1) == (bx0, bx1) and y1 - y0 >= 0.9 - 1e-9 and edge in (y0, y1)
+    assert_pins_at_the_edges(spine)
 
 
 def test_every_coordinate_on_grid(spine):
-    def on(v: float) -> bool:
-        return abs(v * 1000 / 5 - round(v * 1000 / 5)) < 1e-6
-    for poly in spine.cell.polygons:
-        assert all(on(x) and on(y) for x, y in poly.points), poly.bounding_box()
-    for lab in spine.cell.labels:
-        assert on(lab.origin[0]) and on(lab.origin[1]), lab.text
+    assert_on_grid(spine)
 
 
 def test_generator_rule_checks(spine):

@@ -28,9 +28,8 @@ import numpy as np
 
 from orsum.benches.cmp_common import (BENCH_KICKBACK, OUTPUT_LOAD_F, QUIET, TMAX_S, Clock, clock, clock_note,
                                       write_record)
-from orsum.benches.common import NETS, BenchError, BenchOutcome, BenchSetup, check_netlist
+from orsum.benches.common import NETS, BenchError, BenchOutcome, BenchSetup, check_netlist, defined_subckt
 from orsum.cells.registry import input_common_mode_V
-from orsum.netlist_text import NetlistError, parse_subckts
 from orsum.sim.corners import SimCorner, conditions
 from orsum.sim.ngspice import run_deck
 
@@ -49,14 +48,7 @@ WAVE_COLUMNS = ("time", "v(inp)", "v(inn)")
 def check_driver(netlist: Path, cell: str, ports: Sequence[str]) -> None:
     if sorted(p.upper() for p in ports) != sorted(DRIVER_ROLES):
         raise BenchError(f"driver ports {list(ports)} must be exactly {', '.join(DRIVER_ROLES)} in some order")
-    if not netlist.is_file():
-        raise BenchError(f"driver netlist {netlist} does not exist")
-    try:
-        sub = parse_subckts(netlist.read_text(), where=str(netlist)).get(cell.lower())
-    except NetlistError as exc:
-        raise BenchError(str(exc)) from exc
-    if sub is None:
-        raise BenchError(f"{netlist}: no definition of .subckt {cell}")
+    sub = defined_subckt(Path(netlist), cell)
     if [p.upper() for p in sub.ports] != [p.upper() for p in ports]:
         raise BenchError(f"{netlist}: .subckt {cell} ports {list(sub.ports)} differ from {list(ports)}")
 

@@ -23,7 +23,6 @@ on the micro-binned library (BESIDE_LIBRARY), whose record is tagged with that l
 """
 from __future__ import annotations
 
-import math
 from typing import Sequence
 
 from orsum.benches.cmp_common import (BENCH_MC, LATCH_NODES, QUIET, READ_AFTER_EDGE_S, RESET_S, TMAX_S, Bisection,
@@ -33,7 +32,7 @@ from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_net
 from orsum.pdk.sky130 import JUDGED_LIBRARY
 from orsum.sim.corners import SimCorner, conditions
 from orsum.sim.ngspice import run_deck
-from orsum.stats import sample_sigma, sigma_upper_bound
+from orsum.stats import offset_figures
 
 BENCH = BENCH_MC
 DEFAULT_SEED = 20250303
@@ -89,18 +88,9 @@ def offsets(results: dict[str, float], runs: int, vdd: float, bisection: Bisecti
 
 def summarise(offsets_V: Sequence[float], confidence: float) -> dict[str, float]:
     """The record's figures from per-run offsets (V)."""
-    runs = len(offsets_V)
-    if runs < 2:
-        raise BenchError(f"{runs} offsets: need two or more")
-    sigma = sample_sigma(offsets_V)
-    return {
-        "sigma_os_V": sigma,
-        "sigma_os_upper95_V": sigma_upper_bound(sigma, runs, confidence, two_sided=True),
-        "sigma_os_upper95_1s_V": sigma_upper_bound(sigma, runs, confidence, two_sided=False),
-        "mean_os_V": math.fsum(offsets_V) / runs,
-        "max_abs_os_V": max(abs(v) for v in offsets_V),
-        "runs": float(runs),
-    }
+    if len(offsets_V) < 2:
+        raise BenchError(f"{len(offsets_V)} offsets: need two or more")
+    return offset_figures(offsets_V, confidence)
 
 
 def run(setup: BenchSetup, corner: SimCorner, runs: int | None = None, seed: int = DEFAULT_SEED,

@@ -125,19 +125,25 @@ class BenchSetup:
         return LOAD_NOTE.format(c=c, w=self.cmp_load_w_um, l=self.cmp_load_l_um)
 
 
+def defined_subckt(netlist: Path, cell: str):
+    """The .subckt definition of `cell` in a netlist file; a missing file, a garbled netlist or a missing
+    definition raises BenchError."""
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} does not exist")
+    try:
+        sub = parse_subckts(netlist.read_text(), where=str(netlist)).get(cell.lower())
+    except NetlistError as exc:
+        raise BenchError(str(exc)) from exc
+    if sub is None:
+        raise BenchError(f"{netlist}: no definition of .subckt {cell}")
+    return sub
+
+
 def load_ports(setup: BenchSetup) -> tuple[str, ...]:
     """The load comparator's port order, read from its netlist (it must define the load cell with exactly
     the roles of LOAD_NETS)."""
     assert setup.load_netlist is not None
-    if not setup.load_netlist.is_file():
-        raise BenchError(f"load netlist {setup.load_netlist} does not exist")
-    try:
-        sub = parse_subckts(setup.load_netlist.read_text(), where=str(setup.load_netlist)).get(setup.load_cell.lower())
-    except NetlistError as exc:
-        raise BenchError(str(exc)) from exc
-    if sub is None:
-        raise BenchError(f"{setup.load_netlist}: no definition of .subckt {setup.load_cell}")
-    ports = tuple(p.upper() for p in sub.ports)
+    ports = tuple(p.upper() for p in defined_subckt(setup.load_netlist, setup.load_cell).ports)
     if sorted(ports) != sorted(LOAD_NETS):
         raise BenchError(f"{setup.load_netlist}: .subckt {setup.load_cell} ports {list(sub.ports)} are not "
                          f"{', '.join(LOAD_NETS)}")
@@ -162,23 +168,10 @@ def load_lines(setup: BenchSetup, corner: SimCorner) -> list[str]:
 
 def check_netlist(setup: BenchSetup) -> None:
     """The netlist exists and defines the cell with exactly the given port order."""
-    if not setup.netlist.is_file():
-        raise BenchError(f"netlist {setup.netlist} does not exist")
-    try:
-        sub = parse_subckts(setup.netlist.read_text(), where=str(setup.netlist)).get(setup.cell.lower())
-    except NetlistError as exc:
-        raise BenchError(str(exc)) from exc
-    if sub is None:
-        raise BenchError(f"{setup.netlist}: no definition of .subckt {setup.cell}")
+    sub = defined_subckt(setup.netlist, setup.cell)
     if [p.upper() for p in sub.ports] != [p.upper() for p in setup.ports]:
         raise BenchError(f"{setup.netlist}:{sub.line}: .subckt {setup.cell} ports {list(sub.ports)} differ "
                          f"from the expected order {list(setup.ports)}")
-
-
-# KLU, the sparse solver for large netlists (tool facts, transient cost), for the DC and transient benches:
-# on the amplifier's R+C extraction a Monte Carlo run took a third of the time with results equal to six
-# digits. ngspice refuses .noise with it, so the small-signal benches keep the default solver.
-KLU = ".option klu"
 
 
 def fixture(setup: BenchSetup, corner: SimCorner, bench: str, input_source: str | Sequence[str],

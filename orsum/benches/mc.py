@@ -22,9 +22,9 @@ from __future__ import annotations
 import math
 from typing import Sequence
 
-from orsum.benches.common import KLU, BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
+from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
 from orsum.pdk.sky130 import JUDGED_LIBRARY
-from orsum.stats import sample_sigma, sigma_upper_bound
+from orsum.stats import offset_figures
 from orsum.sim.corners import SimCorner, conditions
 from orsum.sim.ngspice import run_deck
 
@@ -42,7 +42,7 @@ def keys(runs: int) -> list[str]:
 def deck(setup: BenchSetup, corner: SimCorner, runs: int, seed: int, library: str = JUDGED_LIBRARY) -> str:
     if runs < 2:
         raise BenchError(f"Monte Carlo needs at least 2 runs, got {runs}")
-    lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0", monte_carlo=True, library=library, options=(KLU,))
+    lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0", monte_carlo=True, library=library)
     # Loop vectors are made before any analysis, in ngspice's constant plot, so they survive `destroy all`;
     # their orsum_ prefix keeps them apart from node names.
     lines += [
@@ -83,17 +83,7 @@ def summarise(offsets: Sequence[float], gains: Sequence[float], confidence: floa
     """The record's figures from per-run input offsets (V) and gains (V/V)."""
     if len(offsets) != len(gains) or len(offsets) < 2:
         raise BenchError(f"{len(offsets)} offsets and {len(gains)} gains: need two or more of each, paired")
-    runs = len(offsets)
-    sigma = sample_sigma(offsets)
-    return {
-        "sigma_os_V": sigma,
-        "sigma_os_upper95_V": sigma_upper_bound(sigma, runs, confidence, two_sided=True),
-        "sigma_os_upper95_1s_V": sigma_upper_bound(sigma, runs, confidence, two_sided=False),
-        "mean_os_V": math.fsum(offsets) / runs,
-        "max_abs_os_V": max(abs(v) for v in offsets),
-        "A_v_mc_mean": math.fsum(gains) / runs,
-        "runs": float(runs),
-    }
+    return {**offset_figures(offsets, confidence), "A_v_mc_mean": math.fsum(gains) / len(gains)}
 
 
 def offsets_and_gains(results: dict[str, float], runs: int) -> tuple[list[float], list[float]]:

@@ -7,7 +7,7 @@ common mode), so a wrongly wired input drive fails here rather than skewing ever
 """
 from __future__ import annotations
 
-from orsum.benches.common import KLU, BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
+from orsum.benches.common import BenchError, BenchOutcome, BenchSetup, check_netlist, fixture, write_result
 from orsum.sim.corners import SimCorner
 from orsum.sim.ngspice import run_deck
 
@@ -19,7 +19,7 @@ BALUN_TEST_V = 1e-3
 
 def deck(setup: BenchSetup, corner: SimCorner) -> str:
     lines = fixture(setup, corner, BENCH, "Vd d 0 dc 0",
-                    save=("v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vdd)"), options=(KLU,))
+                    save=("v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vdd)"))
     lines += [
         ".control",
         "op",

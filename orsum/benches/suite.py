@@ -49,6 +49,10 @@ CELL_BENCHES: dict[str, tuple[str, ...]] = {
 #   the channel slice's), a DC figure that parasitic capacitance cannot change; on the R+C extraction
 #   (11,000 resistors) every operating point needed gmin stepping and 50 runs took about 11 CPU-minutes a
 #   corner. The extracted output offset at zero input (op bench) shows the layout's own imbalance;
+# - the amplifier's transient cross-check on the R+C extraction: with KLU its cost depended on the element
+#   order Magic happened to write (one extraction ran in 2 CPU-minutes a corner, another of the same layout
+#   not in 25), without KLU about 10 CPU-minutes a corner. It runs on the schematic and the C-only
+#   extraction, against the .ac and .noise of the same view;
 # - the comparator's offset Monte Carlo (both libraries) and its kickback bench on the R+C extraction
 #   (2,500 resistors): about 4.5 and 2 CPU-minutes a corner. Both run on the schematic and on the C-only
 #   extraction, which holds every extracted capacitance (what a clocked comparator's offset and kickback
@@ -56,7 +60,7 @@ CELL_BENCHES: dict[str, tuple[str, ...]] = {
 # On the R+C extraction the comparator's noise bench runs in its analytic form (orsum.benches.cmp_noise);
 # its decision bench (signs, clean levels, decision time, current) runs there in full.
 NOT_ON_VIEW: dict[tuple[str, str], tuple[str, ...]] = {
-    ("amplifier", "extracted_rc"): ("mc", "mc_beside"),
+    ("amplifier", "extracted_rc"): ("mc", "mc_beside", "tran"),
     ("amplifier", "extracted_c"): ("mc", "mc_beside"),
     ("comparator", "extracted_rc"): ("cmp_mc", "cmp_mc_beside", "cmp_kickback"),
 }

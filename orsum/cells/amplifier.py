@@ -57,7 +57,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from orsum.cells.netlist import Instance, subckt
+from orsum.cells.netlist import Instance, PortedCell, renamed, subckt
 from orsum.devices.mosfet import Mosfet
 from orsum.devices.params import ParameterError
 from orsum.devices.resistor import PolyResistor
@@ -78,7 +78,11 @@ MAX_FINGER_W_UM = 8.0
 
 
 @dataclass(frozen=True)
-class AmplifierCell:
+class AmplifierCell(PortedCell):
+    PORTS = PORTS
+    PORT_KINDS = PORT_KINDS
+    INPUT_COMMON_MODE_V = INPUT_COMMON_MODE_V
+
     name: str = "amplifier"
     input_pair: Mosfet = field(default_factory=lambda: Mosfet("MI", "nfet", w_um=352.0, l_um=0.15, nf=44))
     cascode: Mosfet = field(default_factory=lambda: Mosfet("MC", "nfet", w_um=128.0, l_um=0.15, nf=16))
@@ -108,34 +112,18 @@ class AmplifierCell:
                                  f"({self.bias_diode.finger_w_um} um fingers, L {self.bias_diode.l_um})")
 
     @property
-    def ports(self) -> tuple[str, ...]:
-        return PORTS
-
-    @property
-    def port_kinds(self) -> dict[str, tuple[str, str]]:
-        return PORT_KINDS
-
-    @property
     def mirror_nets(self) -> dict[str, str]:
         """Each net of the P half and its counterpart in the N half (the extracted P/N capacitance pairs)."""
         return {"INP": "INN", "XP": "XN", "OUTN": "OUTP"}
 
-    @property
-    def input_common_mode_V(self) -> float:
-        """The input common mode the cell is designed for; the benches drive it, the datasheet states it."""
-        return INPUT_COMMON_MODE_V
-
     def instances(self) -> list[Instance]:
-        def named(device, suffix):
-            return type(device)(**{**device.__dict__, "name": device.name + suffix})
-
         # (suffix, input, pair drain = cascode source, output the side's current pulls down)
         sides = (("P", "INP", "XP", "OUTN"), ("N", "INN", "XN", "OUTP"))
         out: list[Instance] = []
         for suffix, gate, mid, drain in sides:
-            out.append(Instance(named(self.input_pair, suffix), (mid, gate, "TAIL", "VSS")))
-            out.append(Instance(named(self.cascode, suffix), (drain, "VCAS", mid, "VSS")))
-            out.append(Instance(named(self.load, suffix), ("VDD", drain, "VSS")))
+            out.append(Instance(renamed(self.input_pair, suffix), (mid, gate, "TAIL", "VSS")))
+            out.append(Instance(renamed(self.cascode, suffix), (drain, "VCAS", mid, "VSS")))
+            out.append(Instance(renamed(self.load, suffix), ("VDD", drain, "VSS")))
         out.append(Instance(self.tail, ("TAIL", "BIAS", "VSS", "VSS")))
         out.append(Instance(self.bias_diode, ("BIAS", "BIAS", "VSS", "VSS")))
         out.append(Instance(self.bias_resistor_top, ("VDD", "VCAS", "VSS")))

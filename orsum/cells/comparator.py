@@ -88,7 +88,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from orsum.cells.netlist import Instance, subckt
+from orsum.cells.netlist import Instance, PortedCell, renamed, subckt
 from orsum.devices.mosfet import Mosfet
 from orsum.devices.params import ParameterError
 
@@ -120,7 +120,11 @@ def _pfet(name: str, w: float, l: float, nf: int = 1):
 
 
 @dataclass(frozen=True)
-class ComparatorCell:
+class ComparatorCell(PortedCell):
+    PORTS = PORTS
+    PORT_KINDS = PORT_KINDS
+    INPUT_COMMON_MODE_V = INPUT_COMMON_MODE_V
+
     name: str = "comparator"
     tail: Mosfet = _nfet("MT", 1.0, 0.5)
     input_pair: Mosfet = _nfet("MI", 8.0, 0.3, 4)
@@ -153,44 +157,28 @@ class ComparatorCell:
                                  "losing latch node's dip")
 
     @property
-    def ports(self) -> tuple[str, ...]:
-        return PORTS
-
-    @property
-    def port_kinds(self) -> dict[str, tuple[str, str]]:
-        return PORT_KINDS
-
-    @property
     def mirror_nets(self) -> dict[str, str]:
         """Each net of the P half and its counterpart in the N half (the extracted P/N capacitance pairs)."""
         return {"INP": "INN", "DP": "DN", "XP": "XN", "YP": "YN", "OUTN": "OUTP", "GP": "GN"}
 
-    @property
-    def input_common_mode_V(self) -> float:
-        """The nominal input common mode the cell is designed for; the amplifier's output sets the real one."""
-        return INPUT_COMMON_MODE_V
-
     def instances(self) -> list[Instance]:
-        def named(device: Mosfet, suffix: str) -> Mosfet:
-            return Mosfet(device.name + suffix, device.polarity, device.w_um, device.l_um, device.nf)
-
         # (suffix, input, internal node, latch node, other latch node, buffer out, other buffer out,
         #  NOR output, other NOR output, NOR stack node)
         sides = (("P", "INP", "DP", "XP", "XN", "YP", "OUTN", "OUTP", "GP"),
                  ("N", "INN", "DN", "XN", "XP", "YN", "OUTP", "OUTN", "GN"))
         out = [Instance(self.tail, ("TAIL", "CLK", "VSS", "VSS"))]
         for s, vin, d, x, xo, y, q, qo, g in sides:
-            out.append(Instance(named(self.input_pair, s), (d, vin, "TAIL", "VSS")))
-            out.append(Instance(named(self.latch_n, s), (x, xo, d, "VSS")))
-            out.append(Instance(named(self.latch_p, s), (x, xo, "VDD", "VDD")))
-            out.append(Instance(named(self.reset_out, s), (x, "CLK", "VDD", "VDD")))
-            out.append(Instance(named(self.reset_int, s), (d, "CLK", "VDD", "VDD")))
-            out.append(Instance(named(self.buffer_n, s), (y, x, "VSS", "VSS")))
-            out.append(Instance(named(self.buffer_p, s), (y, x, "VDD", "VDD")))
-            out.append(Instance(named(self.nor_n, "A" + s), (q, y, "VSS", "VSS")))
-            out.append(Instance(named(self.nor_n, "B" + s), (q, qo, "VSS", "VSS")))
-            out.append(Instance(named(self.nor_p, "A" + s), (g, y, "VDD", "VDD")))
-            out.append(Instance(named(self.nor_p, "B" + s), (q, qo, g, "VDD")))
+            out.append(Instance(renamed(self.input_pair, s), (d, vin, "TAIL", "VSS")))
+            out.append(Instance(renamed(self.latch_n, s), (x, xo, d, "VSS")))
+            out.append(Instance(renamed(self.latch_p, s), (x, xo, "VDD", "VDD")))
+            out.append(Instance(renamed(self.reset_out, s), (x, "CLK", "VDD", "VDD")))
+            out.append(Instance(renamed(self.reset_int, s), (d, "CLK", "VDD", "VDD")))
+            out.append(Instance(renamed(self.buffer_n, s), (y, x, "VSS", "VSS")))
+            out.append(Instance(renamed(self.buffer_p, s), (y, x, "VDD", "VDD")))
+            out.append(Instance(renamed(self.nor_n, "A" + s), (q, y, "VSS", "VSS")))
+            out.append(Instance(renamed(self.nor_n, "B" + s), (q, qo, "VSS", "VSS")))
+            out.append(Instance(renamed(self.nor_p, "A" + s), (g, y, "VDD", "VDD")))
+            out.append(Instance(renamed(self.nor_p, "B" + s), (q, qo, g, "VDD")))
         return out
 
     def spice(self) -> str:

@@ -5,8 +5,9 @@ cannot disagree about which device sits between which nets.
 """
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
-from typing import Union
+from typing import ClassVar, Union
 
 from orsum.devices.mim import MimCap
 from orsum.devices.mosfet import Mosfet
@@ -40,6 +41,34 @@ class Instance:
 
     def spice(self) -> str:
         return self.device.spice(*self.nets)
+
+
+def renamed(device: Device, suffix: str) -> Device:
+    """The same device named name + suffix: one half's twin of a differential cell (MI -> MIP, MIN)."""
+    return dataclasses.replace(device, name=device.name + suffix)
+
+
+class PortedCell:
+    """What every cell dataclass shows the views, benches and sign-off: its ports in .subckt order, each
+    port's LEF direction and use, and the input common mode it is designed for (set outside the cell). A
+    cell class sets the three class attributes from its module's constants."""
+
+    PORTS: ClassVar[tuple[str, ...]]
+    PORT_KINDS: ClassVar[dict[str, tuple[str, str]]]
+    INPUT_COMMON_MODE_V: ClassVar[float]
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return self.PORTS
+
+    @property
+    def port_kinds(self) -> dict[str, tuple[str, str]]:
+        return self.PORT_KINDS
+
+    @property
+    def input_common_mode_V(self) -> float:
+        """The input common mode the cell is designed for; the benches drive it, the datasheet states it."""
+        return self.INPUT_COMMON_MODE_V
 
 
 def subckt(name: str, ports: tuple[str, ...], instances: list[Instance], header: str = "") -> str:

@@ -20,7 +20,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from orsum.cells.netlist import Instance, subckt
+from orsum.cells.netlist import Instance, PortedCell, renamed, subckt
 from orsum.devices.mim import MimCap
 from orsum.devices.mosfet import Mosfet
 from orsum.devices.params import ParameterError
@@ -37,7 +37,11 @@ INPUT_COMMON_MODE_V = 0.9
 
 
 @dataclass(frozen=True)
-class SpineCell:
+class SpineCell(PortedCell):
+    PORTS = PORTS
+    PORT_KINDS = PORT_KINDS
+    INPUT_COMMON_MODE_V = INPUT_COMMON_MODE_V
+
     name: str = "spine"
     switch: Mosfet = field(default_factory=lambda: Mosfet("SW", "nfet", w_um=8.0, l_um=0.15, nf=2))
     cap: MimCap = field(default_factory=lambda: MimCap("C", w_um=14.0, l_um=14.0))
@@ -53,34 +57,18 @@ class SpineCell:
                                  "100 fF averaging capacitor the spine needs")
 
     @property
-    def ports(self) -> tuple[str, ...]:
-        return PORTS
-
-    @property
-    def port_kinds(self) -> dict[str, tuple[str, str]]:
-        return PORT_KINDS
-
-    @property
     def mirror_nets(self) -> dict[str, str]:
         """Each net of the P half and its counterpart in the N half (the extracted P/N capacitance pairs)."""
         return {"INP": "INN", "SP": "SN", "OUTN": "OUTP"}
 
-    @property
-    def input_common_mode_V(self) -> float:
-        """The input common mode the cell is designed for; the benches drive it, the datasheet states it."""
-        return INPUT_COMMON_MODE_V
-
     def instances(self) -> list[Instance]:
-        def named(device, suffix):
-            return type(device)(**{**device.__dict__, "name": device.name + suffix})
-
         sides = (("P", "INP", "SP", "OUTN"), ("N", "INN", "SN", "OUTP"))
         out: list[Instance] = []
         for suffix, rf_in, sampled, drain in sides:
-            out.append(Instance(named(self.switch, suffix), (rf_in, "CLK", sampled, "VSS")))
-            out.append(Instance(named(self.cap, suffix), (sampled, "VSS")))
-            out.append(Instance(named(self.input_pair, suffix), (drain, sampled, "TAIL", "VSS")))
-            out.append(Instance(named(self.load, suffix), ("VDD", drain, "VSS")))
+            out.append(Instance(renamed(self.switch, suffix), (rf_in, "CLK", sampled, "VSS")))
+            out.append(Instance(renamed(self.cap, suffix), (sampled, "VSS")))
+            out.append(Instance(renamed(self.input_pair, suffix), (drain, sampled, "TAIL", "VSS")))
+            out.append(Instance(renamed(self.load, suffix), ("VDD", drain, "VSS")))
         out.append(Instance(self.tail, ("TAIL", "BIAS", "VSS", "VSS")))
         out.append(Instance(self.bias_diode, ("BIAS", "BIAS", "VSS", "VSS")))
         out.append(Instance(self.bias_resistor, ("VDD", "BIAS", "VSS")))

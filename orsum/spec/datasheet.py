@@ -241,7 +241,7 @@ def _further_figures(report: CellReport) -> list[str]:
     out += _table(("bench", "view", "corner", "models", "library", "seed", "runs", "commit", "figures"),
                   [(b.run.bench, b.run.view, b.run.corner, b.run.models, b.run.library,
                     "-" if b.run.seed is None else str(b.run.seed), str(b.run.runs), b.run.commit,
-                    ", ".join(f"{k} {b.figures[k]:.4g}{(' ' + b.units[k]) if k in b.units else ''}"
+                    ", ".join(f"{k} {b.figures[k]:.4g}{(' ' + b.units[k]) if b.units.get(k, '1') != '1' else ''}"
                               for k in sorted(b.figures))) for b in recs])
     return out
 
