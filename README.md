@@ -24,9 +24,9 @@ checkout itself is put on `PYTHONPATH`, nothing is installed from it.
 
 `JOBS` (default: the machine's core count, `nproc`) sets how many ngspice, Magic or KLayout processes run
 at once; each ngspice run uses one thread. Both commands print each stage's wall time at the end.
-Measured on this machine kind from a clean clone at commit b52ccf2 (the docs at 4cf9c9e), with the run
-held to two cores (`taskset`, so JOBS=2): `make run` 8.4 min (the benches 8.0 of it), `make test` 16.8 min
-(pytest 8.4 of it). With eight cores and JOBS=6, `make run` took 4.7 min.
+Measured on this machine kind at commit 16f2f88 (three cells: spine, amplifier, comparator) with eight
+cores and JOBS=6: `make run` 12.0 min wall, 51.7 CPU-minutes (the benches 11.2 min of the wall time); the
+test suite took 12.9 min with four cores at 1ff325a. CI holds the whole of `make test` to 60 minutes on two cores.
 
 ## Other targets
 
