@@ -4,7 +4,9 @@
 # and its plots) are refreshed only by `make publish`, so a run leaves `git status` clean.
 
 PY        ?= python3
-ALL_CELLS := amplifier comparator spine
+ANALOG_CELLS := amplifier comparator spine
+LOGIC_CELLS  := dff frame_timing lfsr_p0 lfsr_p1 lfsr_p2 lfsr_p3 lfsr_p4 lfsr_p5 lfsr_p6
+ALL_CELLS := $(ANALOG_CELLS) $(LOGIC_CELLS)
 CELL      ?=
 CELLS     ?= $(if $(CELL),$(CELL),$(ALL_CELLS))
 JOBS      ?= $(shell nproc 2>/dev/null || echo 2)
@@ -14,7 +16,8 @@ SHARED_SPEC ?= ../shared/spec/channel-specification.md
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-RESULTS   = $(foreach c,$(CELLS),--results $(BUILD)/$(c)/results)
+RESULTS   = $(foreach c,$(filter $(ANALOG_CELLS),$(CELLS)),--results $(BUILD)/$(c)/results)
+LOGIC_SELECTED = $(filter $(LOGIC_CELLS),$(CELLS))
 TIME_LOG := $(BUILD)/stage-times.txt
 
 .PHONY: run test setup spec views signoff benches datasheet unmet model metgate metrecord publish pytest clean
@@ -68,18 +71,28 @@ signoff:
 # the amplifier (loaded by the comparator's views, so every cell is signed off first) before the
 # comparator (whose input common mode is the amplifier's measured output common mode).
 benches:
-	@for c in $(CELLS); do \
+	@for c in $(filter $(ANALOG_CELLS),$(CELLS)); do \
 	  $(PY) -m orsum.benches.suite --cell $$c --out $(BUILD)/$$c/results --jobs $(JOBS) --build-root $(BUILD) \
 	    --view schematic --netlist $(BUILD)/$$c/$$c.spice \
 	    --view extracted_rc --netlist $(BUILD)/$$c/$$c.pex_rc.spice \
 	    --view extracted_c --netlist $(BUILD)/$$c/$$c.pex_c.spice || exit 1; \
 	done
+	@if [ -n "$(LOGIC_SELECTED)" ]; then \
+	  $(PY) -m orsum.benches.timing_suite --build-root $(BUILD) --jobs $(JOBS) || exit 1; fi
 
 datasheet:
-	$(PY) -m orsum.spec.datasheet $(RESULTS) $(foreach c,$(CELLS),--cell $(c)) --out $(REPORTS)/datasheets
+	@if [ -n "$(filter $(ANALOG_CELLS),$(CELLS))" ]; then \
+	  $(PY) -m orsum.spec.datasheet $(RESULTS) $(foreach c,$(filter $(ANALOG_CELLS),$(CELLS)),--cell $(c)) \
+	    --out $(REPORTS)/datasheets || exit 1; fi
+	@if [ -n "$(LOGIC_SELECTED)" ]; then \
+	  $(PY) -m orsum.spec.logic_datasheet --build-root $(BUILD) $(foreach c,$(LOGIC_SELECTED),--cell $(c)) \
+	    --out $(REPORTS)/datasheets || exit 1; fi
 
+# The unmet list reads the differential cells' records (the logic cells claim no row of the table); with
+# only logic cells selected it reads every differential cell's.
+UNMET_RESULTS = $(or $(RESULTS),$(foreach c,$(ANALOG_CELLS),--results $(BUILD)/$(c)/results))
 unmet:
-	@$(PY) -m orsum.spec.unmet $(RESULTS)
+	@$(PY) -m orsum.spec.unmet $(UNMET_RESULTS)
 
 # The numpy model report (fixed seeds and counts): eq. 3.4 and 3.10 against Monte Carlo, condition numbers,
 # errata, the agreement check's detection score, plots.
@@ -102,8 +115,17 @@ publish:
 	cp $(REPORTS)/model-report.md docs/model-report.md
 	mkdir -p docs/model && cp $(REPORTS)/model/*.png docs/model/
 
+# Two shards at once (CI has two cores): the fault tests, which sign off and simulate patched copies, and
+# everything else. Each shard's output is printed whole; the stage fails if either shard failed.
+PYTEST_SHARD_A := tests/test_faults.py
 pytest:
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	@mkdir -p $(BUILD); \
+	$(PY) -m pytest -q -p no:cacheprovider $(PYTEST_SHARD_A) > $(BUILD)/pytest-a.log 2>&1 & a=$$!; \
+	$(PY) -m pytest -q -p no:cacheprovider $(foreach f,$(PYTEST_SHARD_A),--ignore=$(f)) tests > $(BUILD)/pytest-b.log 2>&1; rb=$$?; \
+	wait $$a; ra=$$?; \
+	echo "== pytest shard A ($(PYTEST_SHARD_A)): exit $$ra"; cat $(BUILD)/pytest-a.log; \
+	echo "== pytest shard B (the rest): exit $$rb"; cat $(BUILD)/pytest-b.log; \
+	[ $$ra -eq 0 ] && [ $$rb -eq 0 ]
 
 clean:
 	rm -rf $(BUILD)

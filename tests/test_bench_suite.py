@@ -17,8 +17,13 @@ from orsum.signoff.verdict import SignoffError
 
 
 def test_every_registered_cell_has_its_benches_and_partners_are_cells():
+    from orsum.cells.registry import cell_class
     assert set(CELL_BENCHES) == set(CELLS)
-    assert all(CELL_BENCHES[c] for c in CELLS), "a registered cell without benches"
+    # every differential cell has benches here; a logic cell has none here (orsum.benches.timing_suite
+    # runs the dff bench and the timing bench of the frame timing with the LFSRs)
+    assert all(bool(CELL_BENCHES[c]) == cell_class(c).HAS_HALVES for c in CELLS), "a cell without its benches"
+    from orsum.benches import timing_suite
+    assert set(timing_suite.LFSR_CELLS) | {"frame_timing", "dff"} == {c for c in CELLS if not cell_class(c).HAS_HALVES}
     assert set(PARTNERS) <= set(CELLS) and set(PARTNERS.values()) <= set(CELLS)
 
 

@@ -1,10 +1,17 @@
 """The fixed fault list of the specification (section 7), planted as patches in tests/faults/ on copies.
 
-Every laid-out cell carries the list (the fixed list runs on every design). A patch is named
-<fault>_<cell>_<what>.patch; its first lines say that it is a deliberate test bug. Each is applied with
-`git apply` to a copy of the sources (orsum/, docs/specification.md, views/) in a temporary folder, and
-the copy's own modules are run there (cwd and PYTHONPATH are the copy, and each run asserts it imported
-the copy). What each fault must do:
+The fixed list runs on every design: each fault but F1 has one patch per design (orsum.cells.registry.
+design_of), planted on one registered cell of it. A patch is named <fault>_<cell>_<what>.patch, <cell> the
+registered cell name (names hold underscores: the longest that fits is taken); its first lines say that it
+is a deliberate test bug. The LFSR's seven phases lfsr_p0 .. lfsr_p6 are one design: the same devices and
+the same generator; a phase changes only which flip-flop output, Q or QN, carries each of the three stage
+bits to the gates that read it (so some gates' inputs and their tracks move). Its patches are planted on
+lfsr_p0, the first phase, and the other six phases are not run separately: the devices, generator and
+sign-off flow they would exercise are the same, on another wiring choice, and they would cost five more
+sign-offs each (F2, F3, F4, D1, D2: 30 runs of 6-10 s on two threads, about 4 min in all). Each patch is
+applied with `git apply` to a copy of the sources (orsum/, docs/specification.md, views/) in a temporary
+folder, and the copy's own modules are run there (cwd and PYTHONPATH are the copy, and each run asserts
+it imported the copy). What each fault must do:
   F1 a key amplifier device (tail or input pair) at x1/4 or x4 in the generator (the spine and the
      amplifier cell)                        -> both views carry it (LVS of copy vs copy passes); the
                                                specification check fails on a measured binding row
@@ -13,17 +20,24 @@ the copy). What each fault must do:
   F4 a spacing cut below a metal's minimum   -> Magic and KLayout DRC both fail
   D1 schematic W one grid step past 1 %      -> LVS fails (properties), DRC passes, specification check passes
   D2 two ports swapped on the .subckt line   -> LVS fails (port order), DRC passes, specification check passes
+     (the specification check only for a cell that claims rows; see below)
 F5 (undersized averaging capacitor, caught by the agreement check) needs the 7-channel system and stays on
 the unmet list until it exists.
+
+Every sign-off here extracts the LVS netlist only (`--views lvs`): the faults are judged on DRC and LVS,
+and the parasitic extractions would add time that no assertion reads.
 
 D1 and D2 leave the layout untouched, so their specification check takes the extracted and layout records
 of the main build (`make run` writes them before the tests), after showing that the copy's GDS holds the
 main build's shapes and labels and that its LVS-extracted netlist equals the main build's byte for byte.
-The parasitic netlists are not compared (Magic writes them in a different order on every run). The copy's
-own schematic is simulated with the benches that feed the cell's binding rows (ROW_BENCHES), the cheapest
-run that still lets the whole check pass; the comparator claims stretch rows only, so its check has no
-binding row to fail and no bench is run for it. The amplifier's benches load it with the main build's
-comparator views. A missing main build fails these tests; nothing is skipped.
+The copy makes no parasitic netlists (`--views lvs`); they could not be compared anyway, as Magic writes
+them in a different order on every run. The copy's own schematic is simulated with the benches that feed
+the cell's binding rows (ROW_BENCHES), the cheapest run that still lets the whole check pass; the
+comparator claims stretch rows only, so its check has no binding row to fail and no bench is run for it.
+The amplifier's benches load it with the main build's comparator views. The logic cells (the flip-flop,
+the LFSR, the frame timing) claim no row of the specification (they are not in CELL_ROWS), so check_cell
+would have nothing to judge: their D1 and D2 tests run no specification check, only the sign-off and the
+comparisons with the main build. A missing main build fails these tests; nothing is skipped.
 """
 from __future__ import annotations
 
@@ -47,6 +61,10 @@ FAULTS = REPO / "tests" / "faults"
 MAIN_ROOT = REPO / "build"
 CI_JOBS = "2"
 FAULT_IDS = {"F1", "F2", "F3", "F4", "D1", "D2"}
+# Other deliberate test bugs kept in tests/faults/, by name prefix, and the test file that applies them.
+OTHER_PATCHES = {"PATTERN": "tests/test_timing_bench.py"}
+# Designs that claim no row of the specification (the logic cells): D1/D2 run no specification check.
+NO_ROW_DESIGNS = {"dff", "frame_timing", "lfsr"}
 # Per cell: the benches whose figures its binding rows read (run on the copy's schematic for D1/D2), and
 # the benches that show F1 (a row they feed must fail).
 ROW_BENCHES = {"spine": "op,frames,ac,noise,mc", "amplifier": "op,ac,noise", "comparator": ""}
@@ -61,12 +79,18 @@ def patch(name: str) -> Path:
 
 
 def patches(fault: str) -> list[str]:
-    """The patch files of one fault, one per cell that carries it."""
+    """The patch files of one fault, one per design that carries it."""
     return sorted(p.name for p in FAULTS.glob(f"{fault}_*.patch"))
 
 
 def cell_of(name: str) -> str:
-    return name.split("_")[1]
+    """The registered cell a patch is planted on: the longest cell name with `<fault>_<cell>_` leading
+    the patch's name (F2_lfsr_p0_bridge_x_y.patch -> lfsr_p0)."""
+    from orsum.cells.registry import CELLS
+    fault = name.split("_")[0]
+    fits = [c for c in CELLS if name.startswith(f"{fault}_{c}_")]
+    assert fits, f"{name}: no registered cell follows the fault id"
+    return max(fits, key=len)
 
 
 @dataclass
@@ -90,11 +114,15 @@ class Copy:
         self.run("-m", "orsum.views.generate", "--cell", self.cell, "--out", str(self.build), check=True)
 
     def signoff(self) -> dict:
+        """DRC, LVS extraction and LVS on the copy. The faults are judged on DRC and LVS alone, so only the
+        LVS netlist is extracted (`--views lvs`): the parasitic extractions would cost time and decide
+        nothing here."""
         proc = self.run("-m", "orsum.signoff.flow", "--cell", self.cell, "--build", str(self.build), "--threads",
-                        CI_JOBS)
+                        CI_JOBS, "--views", "lvs")
         summary = self.build / "signoff" / "summary.json"
         assert proc.returncode in (0, 1) and summary.is_file(), f"sign-off did not run:\n{proc.stdout}\n{proc.stderr}"
         data = json.loads(summary.read_text())
+        assert data["extraction_views"] == ["lvs"], data["extraction_views"]
         assert (proc.returncode == 0) == all(data[k]["passed"] for k in ("magic_drc", "klayout_drc", "extract", "lvs", "layout"))
         return data
 
@@ -125,11 +153,22 @@ def make_copy(tmp: Path, patch_file: Path | None, cell: str) -> Copy:
 # ------------------------------------------------------------------------------------------ the patches
 def test_every_patch_says_it_is_a_deliberate_test_bug_and_applies(tmp_path):
     files = sorted(FAULTS.glob("*.patch"))
-    assert {p.name.split("_")[0] for p in files} == FAULT_IDS
-    from orsum.cells.registry import CELLS
-    for fault in FAULT_IDS - {"F1"}:       # the fixed list on every laid-out cell
-        assert sorted(cell_of(n) for n in patches(fault)) == sorted(CELLS), fault
+    prefixes = {p.name.split("_")[0] for p in files}
+    assert FAULT_IDS <= prefixes and prefixes <= FAULT_IDS | set(OTHER_PATCHES), prefixes
+    from orsum.cells.registry import CELLS, design_of
+    designs = {design_of(c) for c in CELLS}
+    # each design's patch is planted on its first registered cell (the LFSR's on lfsr_p0)
+    first = {d: min(c for c in CELLS if design_of(c) == d) for d in designs}
+    for fault in FAULT_IDS - {"F1"}:       # the fixed list on every design, one patch per design
+        cells = [cell_of(n) for n in patches(fault)]
+        assert sorted(design_of(c) for c in cells) == sorted(designs), fault
+        assert all(c == first[design_of(c)] for c in cells), (fault, cells)
     assert sorted(cell_of(n) for n in patches("F1")) == sorted(F1_ROW)
+    # the logic designs claim no row (their D1/D2 run no specification check); every other cell claims rows
+    # and names the benches of its binding rows
+    for c in CELLS:
+        assert (design_of(c) in NO_ROW_DESIGNS) == (c not in CELL_ROWS), c
+        assert (c in CELL_ROWS) == (c in ROW_BENCHES), c
     for p in files:
         head = p.read_text().splitlines()[:3]
         assert any("deliberate test bug" in line.lower() for line in head), p.name
@@ -213,11 +252,15 @@ def main_records(cell: str, views: tuple[str, ...]) -> list[BenchResult]:
 @pytest.mark.parametrize("name,failed_term", [(n, "properties") for n in patches("D1")]
                          + [(n, "port_order") for n in patches("D2")])
 def test_d1_d2_fail_lvs_alone(tmp_path, name, failed_term):
+    from orsum.cells.registry import design_of
     cell = cell_of(name)
     main_build = MAIN_ROOT / cell
-    spec = load_specification(REPO / "docs" / "specification.md")
-    claimed = {ROW_FIGURES[r].bench for r in CELL_ROWS[cell].rows if spec.row(r).binding} - {"layout"}
-    assert claimed <= set(filter(None, ROW_BENCHES[cell].split(","))), "a row's bench is missing from the run"
+    claims_rows = design_of(cell) not in NO_ROW_DESIGNS
+    assert claims_rows == (cell in CELL_ROWS), cell
+    if claims_rows:
+        spec = load_specification(REPO / "docs" / "specification.md")
+        claimed = {ROW_FIGURES[r].bench for r in CELL_ROWS[cell].rows if spec.row(r).binding} - {"layout"}
+        assert claimed <= set(filter(None, ROW_BENCHES[cell].split(","))), "a row's bench is missing from the run"
     c = make_copy(tmp_path, patch(name), cell)
     c.views()
     # The patch is on the schematic view: the copy's generated schematic is replaced by the patched one.
@@ -226,10 +269,12 @@ def test_d1_d2_fail_lvs_alone(tmp_path, name, failed_term):
     assert not data["lvs"]["passed"] and failed_term in data["lvs"]["failed_terms"], data["lvs"]
     assert data["magic_drc"]["passed"] and data["klayout_drc"]["passed"] and data["extract"]["passed"], data
     # Layout untouched: the copy's GDS holds the main build's shapes and its LVS netlist is the same, so the
-    # main build's extracted records hold. (Magic writes parasitics in a different order on every run, so
-    # the parasitic netlists themselves are not compared.)
+    # main build's extracted records hold. (The copy extracts no parasitics, and Magic writes them in a
+    # different order on every run, so they could not be compared.)
     assert gds_shapes(c.build / f"{cell}.gds") == gds_shapes(main_build / f"{cell}.gds")
     assert (c.build / f"{cell}.lvs.spice").read_text() == (main_build / f"{cell}.lvs.spice").read_text()
+    if not claims_rows:
+        return          # a logic cell claims no row of the specification: check_cell would judge nothing
     records = main_records(cell, ("extracted_rc", "extracted_c", "layout"))
     if ROW_BENCHES[cell]:
         proc = c.benches(c.build / f"{cell}.spice", benches=ROW_BENCHES[cell])

@@ -65,8 +65,15 @@ def _make(*args: str, cwd: Path = REPO) -> subprocess.CompletedProcess:
 def test_make_knows_every_registered_cell():
     from orsum.cells.registry import CELLS
     text = (REPO / "Makefile").read_text()
-    (line,) = [x for x in text.splitlines() if x.startswith("ALL_CELLS")]
-    assert line.split(":=")[1].split() == sorted(CELLS)
+    def names(var: str) -> list[str]:
+        (line,) = [x for x in text.splitlines() if x.startswith(var + " ") or x.startswith(var + ":")]
+        return line.split(":=")[1].split()
+    assert names("ALL_CELLS") == ["$(ANALOG_CELLS)", "$(LOGIC_CELLS)"]
+    analog, logic = names("ANALOG_CELLS"), names("LOGIC_CELLS")
+    assert sorted(analog + logic) == sorted(CELLS) and not set(analog) & set(logic)
+    # the logic cells are the cells without P/N halves
+    from orsum.cells.registry import cell_class
+    assert sorted(logic) == sorted(c for c in CELLS if not cell_class(c).HAS_HALVES)
 
 
 def test_make_views_takes_cell_and_an_unknown_cell_fails(tmp_path):

@@ -63,6 +63,10 @@ def test_every_registered_cell_names_its_mirror_nets_among_its_nets():
     for name in CELLS:
         cell = cell_class(name)()
         mirror = getattr(cell, "mirror_nets", None)
+        assert mirror is not None, f"cell {name} has no mirror_nets"
+        if not cell.HAS_HALVES:
+            assert mirror == {}, f"{name}: a logic cell (no halves) names mirror nets {mirror}"
+            continue
         assert mirror, f"cell {name} has no mirror_nets: its P/N capacitance pairs would not be reported"
         nets = {n for inst in cell.instances() for n in inst.nets}
         assert set(mirror) | set(mirror.values()) <= nets, f"{name}: mirror nets not in the netlist"

@@ -128,7 +128,9 @@ def test_command_fails_on_wrong_kit_record(tmp_path):
 def test_command_fails_on_false_built_claim(tmp_path):
     reg = tmp_path / "built.toml"
     text = (REPO_ROOT / "orsum" / "spec" / "built.toml").read_text()
-    reg.write_text(text.replace('"LFSR" = []', '"LFSR" = ["orsum/cells/lfsr_that_is_not_there.py"]'))
+    false = text.replace('"channel slice" = []', '"channel slice" = ["orsum/cells/slice_that_is_not_there.py"]')
+    assert false != text
+    reg.write_text(false)
     (tmp_path / "build").mkdir()
     assert unmet.main(["--results", str(tmp_path / "build"), "--registry", str(reg)]) == 2
 

@@ -43,6 +43,9 @@ CELL_BENCHES: dict[str, tuple[str, ...]] = {
     "spine": ORDER,
     "amplifier": ("op", "ac", "noise", "mc", "mc_beside", "tran"),
     "comparator": ("cmp_noise", "cmp_decide", "cmp_mc", "cmp_mc_beside", "cmp_kickback"),
+    # The logic cells have no bench of this suite: orsum.benches.timing_suite runs theirs (the dff bench,
+    # and the frame timing with the seven LFSRs in one deck).
+    "dff": (), "frame_timing": (), **{f"lfsr_p{k}": () for k in range(7)},
 }
 # Benches a cell does not run at a view, each for its cost against a figure that gates nothing:
 # - the amplifier's offset Monte Carlo off the schematic: its σ_os is measured and printed (the σ_os row is

@@ -56,6 +56,8 @@ class PortedCell:
     PORTS: ClassVar[tuple[str, ...]]
     PORT_KINDS: ClassVar[dict[str, tuple[str, str]]]
     INPUT_COMMON_MODE_V: ClassVar[float]
+    # A differential cell has P and N halves whose nets it pairs (mirror_nets); a logic cell has none.
+    HAS_HALVES: ClassVar[bool] = True
 
     @property
     def ports(self) -> tuple[str, ...]:

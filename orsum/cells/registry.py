@@ -15,7 +15,11 @@ from orsum.cells.layout_result import CellLayout
 CELLS: dict[str, tuple[str, str]] = {
     "amplifier": ("orsum.cells.amplifier:AmplifierCell", "orsum.cells.amplifier_layout:draw_amplifier"),
     "comparator": ("orsum.cells.comparator:ComparatorCell", "orsum.cells.comparator_layout:draw_comparator"),
+    "dff": ("orsum.cells.dff:DffCell", "orsum.cells.logic_layout:draw_logic_cell"),
+    "frame_timing": ("orsum.cells.frame_timing:FrameTimingCell", "orsum.cells.logic_layout:draw_logic_cell"),
     "spine": ("orsum.cells.spine:SpineCell", "orsum.cells.spine_layout:draw_spine"),
+    # one cell per channel phase: the same LFSR, RESET loading that phase's state
+    **{f"lfsr_p{k}": (f"orsum.cells.lfsr:LfsrP{k}", "orsum.cells.logic_layout:draw_logic_cell") for k in range(7)},
 }
 
 
@@ -40,6 +44,12 @@ def cell_by_name(name: str):
         return cell_class(name)()
     except KeyError as exc:
         raise SystemExit(str(exc.args[0])) from None
+
+
+def design_of(name: str) -> str:
+    """The design a cell is drawn from: cells that one generator draws with a parameter (the LFSR's seven
+    phases) are one design (the class attribute DESIGN); any other cell is its own."""
+    return getattr(cell_class(name), "DESIGN", name)
 
 
 def input_common_mode_V(name: str) -> float:

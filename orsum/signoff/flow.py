@@ -97,7 +97,11 @@ def _mirror_nets(cell: str) -> dict[str, str] | None:
     return None if mirror is None else dict(mirror)
 
 
-def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
+def run(cell: str, build: Path, threads: int = 2, views: tuple[str, ...] = tuple(EXTRACTED)) -> dict[str, Verdict]:
+    """Every gate on one cell. `views`: the extractions to make (default all three; the fault tests, which
+    judge DRC and LVS only, ask for the LVS netlist alone, and the benches then refuse the build)."""
+    if "lvs" not in views or any(v not in EXTRACTED for v in views):
+        raise SignoffError(f"extraction views {views}: choose from {tuple(EXTRACTED)}, the LVS netlist always")
     gds, schematic = build / f"{cell}.gds", build / f"{cell}.spice"
     for path in (gds, schematic):
         if not path.is_file():
@@ -110,11 +114,11 @@ def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
     with ThreadPoolExecutor(max_workers=max(1, threads)) as pool:
         magic = pool.submit(run_magic_drc, gds, cell, out / "magic_drc")
         klayout = pool.submit(run_klayout_drc, gds, cell, out / "klayout_drc")
-        extraction = extract(gds, cell, out / "extract")
+        extraction = extract(gds, cell, out / "extract", views=views)
         verdicts = {"magic_drc": magic.result(), "klayout_drc": klayout.result(), "extract": extraction.verdict}
     if extraction.verdict.passed:
-        for view, suffix in EXTRACTED.items():
-            shutil.copyfile(extraction.netlist(view), build / f"{cell}.{suffix}.spice")
+        for view in views:
+            shutil.copyfile(extraction.netlist(view), build / f"{cell}.{EXTRACTED[view]}.spice")
         verdicts["lvs"] = run_lvs(build / f"{cell}.lvs.spice", schematic, cell, out / "lvs")
     else:
         verdicts["lvs"] = Verdict.build("netgen-lvs", cell, {"layout_netlist": "not extracted"},
@@ -136,7 +140,7 @@ def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
     pairs_path = build / "results" / "layout" / f"{parasitics.BENCH}-layout.result.json"
     pairs_path.unlink(missing_ok=True)
     mirror = _mirror_nets(cell)
-    if extraction.verdict.passed and mirror is not None:
+    if extraction.verdict.passed and mirror is not None and "c" in views:
         figs, pairing = parasitics.figures(build / f"{cell}.pex_c.spice", mirror)
         units = {k: "F" for k in figs}
         units["pairs"] = "; ".join(f"{a}={b}" for a, b in pairing)
@@ -148,6 +152,7 @@ def run(cell: str, build: Path, threads: int = 2) -> dict[str, Verdict]:
     summary: dict = {name: {"passed": v.passed, "failed_terms": v.failed_terms(), "report": str(v.report),
                             "messages": v.messages[:20]} for name, v in verdicts.items()}
     summary["area_mm2"] = area
+    summary["extraction_views"] = list(views)
     summary["stamps"] = {p.name: sha256(p) for p in [gds, schematic] + [build / f"{cell}.{s}.spice" for s in
                                                                        EXTRACTED.values()] if p.is_file()}
     write_atomic(out / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
@@ -160,10 +165,12 @@ def main(argv: Sequence[str] | None = None) -> int:
     ap.add_argument("--cell", required=True)
     ap.add_argument("--build", required=True, type=Path)
     ap.add_argument("--threads", type=int, default=2)
+    ap.add_argument("--views", default=",".join(EXTRACTED),
+                    help="extractions to make, comma separated (default lvs,c,rc; lvs is always made)")
     args = ap.parse_args(argv)
     try:
-        verdicts = run(args.cell, args.build, args.threads)
-    except FileNotFoundError as exc:
+        verdicts = run(args.cell, args.build, args.threads, tuple(v.strip() for v in args.views.split(",")))
+    except (FileNotFoundError, SignoffError) as exc:
         print(f"signoff: {exc}")
         return 2
     for v in verdicts.values():

@@ -1,0 +1,67 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO lfsr_p3
+  CLASS BLOCK ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN lfsr_p3 0.000 0.000 ;
+  SIZE 62.460 BY 23.440 ;
+  SYMMETRY X Y ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 22.540 62.460 23.440 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 0.000 62.460 0.900 ;
+    END
+  END VSS
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER met2 ;
+        RECT 1.430 23.040 1.690 23.440 ;
+    END
+  END CLK
+  PIN RESET
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 16.090 23.040 16.350 23.440 ;
+    END
+  END RESET
+  PIN BIT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 47.195 23.040 47.455 23.440 ;
+    END
+  END BIT
+  PIN BITB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 56.175 23.040 56.435 23.440 ;
+    END
+  END BITB
+  OBS
+    LAYER li1 ;
+      RECT 1.875 1.100 59.390 19.180 ;
+    LAYER met1 ;
+      RECT 0.000 0.000 62.460 23.440 ;
+    LAYER met2 ;
+      RECT 0.230 0.000 62.260 23.440 ;
+  END
+END lfsr_p3
+END LIBRARY

@@ -34,8 +34,8 @@ test suite took 12.9 min with four cores at 1ff325a. CI holds the whole of `make
 |---|---|
 | `make views CELL=spine` | `build/spine/spine.{spice,gds,lef}` from the cell's dataclass; an unknown cell fails. `CELL` (one cell) or `CELLS` (a list) narrows every target below; by default every cell |
 | `make signoff` | Magic drc(full), KLayout sky130A_mr.drc (FEOL, BEOL, off-grid, floating metal), Magic extraction (LVS, C, R+C), Netgen LVS with port order; reports under `build/<cell>/signoff/`, each failed gate's reason on the console. An earlier run's extracted netlists are deleted first |
-| `make benches` | each cell's benches (`orsum/benches/suite.py`, CELL_BENCHES) at the three corners, on the schematic and both extractions. Spine and amplifier: op, frames (spine only: supply current over whole frames with CLK at f_CLK), ac (gain, bandwidth, input capacitance), noise, Monte Carlo offset (and again on the micro-binned model library, printed beside), transient cross-checks. Comparator: noise (analytic and transient probit), decisions (ramp, decision time, current), offset Monte Carlo, kickback with the amplifier driving it. The amplifier is loaded by the comparator's own netlist of the same view; the comparator's input common mode is the amplifier's measured output common mode. The few benches left off a view for their cost are listed, with the reason, in NOT_ON_VIEW. The benches refuse an extraction that the last sign-off did not pass or that belongs to other views |
-| `make datasheet` | `build/docs/datasheets/<cell>.md`, every figure with the run and model library that made it |
+| `make benches` | each differential cell's benches (`orsum/benches/suite.py`, CELL_BENCHES) at the three corners, on the schematic and both extractions, then the logic cells' (`orsum/benches/timing_suite.py`): the dff bench, and the timing bench (the frame timing with the seven LFSRs in one deck: pattern test, one-hot phases and gaps, the diagram's orderings, bit stability at the sampling edges, break-before-make, currents and their C V f cross-check) at every corner on the schematic and the R+C extraction, and at 1.25 f_CLK at the slow corner. Spine and amplifier: op, frames (spine only: supply current over whole frames with CLK at f_CLK), ac (gain, bandwidth, input capacitance), noise, Monte Carlo offset (and again on the micro-binned model library, printed beside), transient cross-checks. Comparator: noise (analytic and transient probit), decisions (ramp, decision time, current), offset Monte Carlo, kickback with the amplifier driving it. The amplifier is loaded by the comparator's own netlist of the same view; the comparator's input common mode is the amplifier's measured output common mode. The few benches left off a view for their cost are listed, with the reason, in NOT_ON_VIEW. The benches refuse an extraction that the last sign-off did not pass or that belongs to other views |
+| `make datasheet` | `build/docs/datasheets/<cell>.md`, every figure with the run and model library that made it (the logic cells' from `orsum/spec/logic_datasheet.py`: timing diagram, gaps, margins, currents) |
 | `make unmet` | the one list of unmet rows, cells, benches, proofs and faults (`UNMET ...` lines, then a count), from the built cells' results only |
 | `make metgate` / `make metrecord` | fail if a row recorded as met is now missed / add newly met rows to the record |
 | `make model` | the numpy model's report `build/docs/model-report.md` with its plots in `build/docs/model/` |
@@ -59,9 +59,11 @@ reports as built. A run leaves `git status` clean.
 ```
 orsum/pdk            kit facts (paths, layers, rules, the two model libraries), each with where it was read
 orsum/devices        MOSFET, MIM capacitor and poly resistor dataclasses, their SPICE lines and gdstk drawings
-orsum/layout         layout primitives: grid-checked builder, vias, taps, generator-side rule checks, and the
-                     placement layer (rows, mirrored twins, tracks, straps and via stacks, rings, pins)
-orsum/cells          cells (spine, amplifier, comparator) as dataclasses, their netlists and layouts; the registry
+orsum/layout         layout primitives: grid-checked builder, vias, taps, generator-side rule checks, the
+                     placement layer (rows, mirrored twins, tracks, straps and via stacks, rings, pins), and
+                     the logic-cell engine (logic_row.py: device rows with routing channels)
+orsum/cells          cells (spine, amplifier, comparator; dff, lfsr_p0..p6, frame_timing) as dataclasses, their
+                     netlists and layouts; static CMOS gates (logic.py); the registry
 orsum/views          SPICE / GDS / LEF writers (atomic)
 orsum/netlist_text   the one reader of SPICE text (logical lines, tokens, .subckt definitions)
 orsum/sim            ngspice runner, corners, the result record every bench writes
@@ -92,6 +94,14 @@ whole frames. Its report, with every figure's run: `docs/model-report.md`.
 - `comparator` — the StrongARM latch: clocked NMOS tail and input pair, cross-coupled latch, PMOS resets,
   buffer inverters and a NOR latch that holds the decision for the period. Its rows σ_os,cmp and v_n,cmp
   are stretch rows (printed). Figures: `docs/datasheets/comparator.md`.
+- `dff` — the register bit of the logic cells: a static transmission-gate master-slave flip-flop, rising
+  edge, with an asynchronous reset. Figures: `docs/datasheets/dff.md`.
+- `lfsr_p0` … `lfsr_p6` — the channel's PRBS generator (x^3 + x + 1, the model's convention), one cell per
+  channel phase: RESET loads the state that makes the channel's bits row k of the model's S; the bit and
+  its complement leave through break-before-make drivers for the mixer. Figures: `docs/datasheets/lfsr_p*.md`.
+- `frame_timing` — shared by the channels of a system: the sampling phases S1 … S7, bank select, averaging,
+  bank resets and the comparator clock at f_s, with the timing diagram in its module docstring and its
+  datasheet. Figures: `docs/datasheets/frame_timing.md`.
 - `spine` — two NMOS sampling switches onto 14 x 14 um MIM capacitors and a resistively loaded NMOS
   differential pair with its own bias (poly resistor into a diode-connected NMOS, mirrored into the tail).
   Input common mode 0.9 V, set by the driving source. Its amplifier is a first cut loaded by a stand-in
