@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from orsum.benches import timing
-from orsum.benches.timing_checks import (TimingCheckError, Verdict, check_break_before_make, check_ordered,
-                                         check_pattern, check_phases, edges, frame_orderings, least, greatest)
+from orsum.benches.timing_checks import (TimingCheckError, check_break_before_make, check_ordered, check_pattern, check_phases, frame_orderings)
+from orsum.benches.waveform import Verdict, edges, least, greatest
 from orsum.cells.frame_timing import LENGTH, PHASE_PORTS
 from orsum.cells.lfsr import PHASES, expected_bits
 

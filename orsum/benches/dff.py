@@ -57,14 +57,14 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Mapping, Sequence
 
 import numpy as np
 
 from orsum.benches.common import BenchError, BenchOutcome, defined_subckt, source_commit
-from orsum.benches.waveform import Edge, WaveformError, edges, greatest, least
+from orsum.benches.waveform import Verdict, WaveformError, edges, greatest, least
 from orsum.cells.dff import PORTS
 from orsum.pdk.sky130 import JUDGED_LIBRARY
 from orsum.sim.corners import SimCorner, specification
@@ -328,15 +328,6 @@ def pwl_crossings(pwl: Pwl, vdd: float, kind: str) -> list[float]:
         if (v0 < vdd / 2 < v1 and kind == "r") or (v0 > vdd / 2 > v1 and kind == "f"):
             out.append(t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0))
     return out
-
-
-@dataclass
-class Verdict:
-    figures: dict[str, float] = field(default_factory=dict)
-    failures: list[str] = field(default_factory=list)
-
-    def fail(self, text: str) -> None:
-        self.failures.append(text)
 
 
 def _level_ok(value: float, high: bool, vdd: float) -> bool:

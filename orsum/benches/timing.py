@@ -28,12 +28,13 @@ import numpy as np
 
 from orsum.benches.common import BenchError, BenchOutcome, source_commit
 from orsum.benches.timing_checks import (TimingCheckError, Verdict, check_break_before_make, check_pattern,
-                                         check_phases, edges, frame_orderings, greatest)
+                                         check_phases, frame_orderings)
+from orsum.benches.waveform import edges, greatest
 from orsum.cells.frame_timing import LENGTH, LOADS_ASSUMED_F, PORTS as FT_PORTS, FrameTimingCell
 from orsum.cells.lfsr import LOAD_ASSUMED_F, PHASES, LfsrCell, expected_bits
 from orsum.pdk.sky130 import JUDGED_LIBRARY
 from orsum.sim.corners import SimCorner, specification
-from orsum.sim.ngspice import SimError, run_deck
+from orsum.sim.ngspice import run_deck
 from orsum.sim.results import BenchResult, Run
 
 BENCH = "timing"

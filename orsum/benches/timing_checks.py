@@ -22,12 +22,11 @@ Checks (each names what failed; a check that finds no edge where one must be fai
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
 from typing import Mapping, Sequence
 
 import numpy as np
 
-from orsum.benches.waveform import Edge, WaveformError, edges, greatest, least
+from orsum.benches.waveform import Edge, Verdict, WaveformError, greatest, least
 from orsum.cells.frame_timing import LENGTH, PHASE_PORTS
 
 # A waveform that cannot be judged (too short, no edges where the diagram needs some).
@@ -44,20 +43,6 @@ def pulses(sig_edges: Sequence[Edge], after: float) -> list[tuple[float, float]]
             out.append((rise, x))
             rise = None
     return out
-
-
-@dataclass
-class Verdict:
-    """Figures and failures gathered by the checks."""
-    figures: dict[str, float] = field(default_factory=dict)
-    failures: list[str] = field(default_factory=list)
-
-    def fail(self, text: str) -> None:
-        self.failures.append(text)
-
-    @property
-    def passed(self) -> bool:
-        return not self.failures
 
 
 # ---------------------------------------------------------------------------------------------- phases

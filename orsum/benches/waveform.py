@@ -5,6 +5,7 @@ A check that finds nothing to judge raises WaveformError: no edge, no value, a g
 pass or a zero."""
 from __future__ import annotations
 
+from dataclasses import dataclass, field
 from typing import Sequence
 
 import numpy as np
@@ -43,3 +44,17 @@ def greatest(values: Sequence[float], what: str) -> float:
     if len(values) == 0:
         raise WaveformError(f"no values for the greatest {what}")
     return float(max(values))
+
+
+@dataclass
+class Verdict:
+    """Figures and failures a bench's checks gather (a failure is a line of text naming what failed)."""
+    figures: dict[str, float] = field(default_factory=dict)
+    failures: list[str] = field(default_factory=list)
+
+    def fail(self, text: str) -> None:
+        self.failures.append(text)
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures

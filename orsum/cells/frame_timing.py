@@ -45,7 +45,7 @@ SELA/SELB 500 (98 bank switch gates), AVGA/AVGB 500, RSTA/RSTB 500, CMPCLK 100 (
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from orsum.cells.dff import dff_instances
 from orsum.cells.logic import Drive, buffer, inverter, nand, nor, xor
