@@ -6,6 +6,14 @@ The copies are compared as text with each git commit name replaced by one token:
 the run names the commit of that run, the build names the commit being tested, and a figure is the same
 figure under either. The plots are images of the report's own numbers; they are compared by their pixel
 size only (a PNG's bytes depend on the plotting library's version).
+
+One exception, the logic cells' R+C figures: two extractions of the same layout differ in Magic's element
+order and subnode names (and by a capacitor here and there), and the timing transients that simulate them
+with KLU follow that order. Two runs of the same cells and benches (the second at commit 450ab6e) gave the
+same text except in five R+C rows, the largest change 2 % (an ordering step of 1.097 against 1.078 ns),
+most below 0.1 %. In a logic cell's
+datasheet, a line of an R+C run (it names extracted_rc, or stands under a heading that does) must hold the
+same words and the same numbers to within EXTRACTED_REL; every other line is compared exactly.
 """
 from __future__ import annotations
 
@@ -33,12 +41,66 @@ def first_difference(a: str, b: str) -> str:
     return f"lengths differ: {len(a.splitlines())} / {len(b.splitlines())} lines"
 
 
+EXTRACTED_REL = 0.05
+NUMBER = re.compile(r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
+
+
+def extracted_lines(text: str) -> set[int]:
+    """Indices of the lines of R+C runs: naming extracted_rc, or under a heading that names it."""
+    out, under = set(), False
+    for i, line in enumerate(text.splitlines()):
+        if line.startswith("#"):
+            under = "extracted_rc" in line
+        elif under or "extracted_rc" in line:
+            out.add(i)
+    return out
+
+
+def close_enough(a: str, b: str, rel: float = EXTRACTED_REL) -> bool:
+    """Same words, and the same numbers to within `rel` of the larger."""
+    if NUMBER.sub("#", a) != NUMBER.sub("#", b):
+        return False
+    return all(abs(float(x) - float(y)) <= rel * max(abs(float(x)), abs(float(y)))
+               for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)))
+
+
+def datasheet_differences(committed: str, built: str, tolerant: bool) -> list[str]:
+    a, b = committed.splitlines(), built.splitlines()
+    if len(a) != len(b):
+        return [f"lengths differ: {len(a)} / {len(b)} lines"]
+    loose = extracted_lines(committed) if tolerant else set()
+    return [f"line {i + 1}:\n  committed: {x[:300]}\n  build:     {y[:300]}" for i, (x, y) in enumerate(zip(a, b))
+            if x != y and not (i in loose and close_enough(x, y))]
+
+
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_committed_datasheet_holds_the_build_figures(cell):
+    from orsum.cells.registry import cell_class
     committed = normalised(REPO / "docs" / "datasheets" / f"{cell}.md")
     built = normalised(BUILD_DOCS / "datasheets" / f"{cell}.md")
-    assert committed == built, ("docs/datasheets differs from the build; run `make publish` and commit:\n"
-                                + first_difference(committed, built))
+    problems = datasheet_differences(committed, built, tolerant=not cell_class(cell).HAS_HALVES)
+    assert not problems, ("docs/datasheets differs from the build; run `make publish` and commit:\n"
+                          + problems[0])
+
+
+@pytest.mark.parametrize("a,b,ok", [
+    ("| extracted_rc | typical | 140 | 1.097 | 0 |", "| extracted_rc | typical | 140 | 1.078 | 0 |", True),
+    ("| extracted_rc | x | 1.000 |", "| extracted_rc | x | 1.049 |", True),           # 4.7 %: inside
+    ("| extracted_rc | x | 1.000 |", "| extracted_rc | x | 1.053 |", False),          # 5.0 %: past
+    ("| extracted_rc | x | 1.053 |", "| extracted_rc | x | 1.000 |", False),          # either order
+    ("| extracted_rc | x | 1.000 | typical |", "| extracted_rc | x | 1.000 | fast |", False),   # words
+])
+def test_extracted_figures_agree_to_within_the_tolerance(a, b, ok):
+    assert close_enough(a, b) is ok
+
+
+def test_only_lines_of_rc_runs_are_compared_loosely():
+    committed = "# d\n| schematic | x | 1.000 |\n### extracted_rc\n| x | 2.000 |\n## next\n| y | 3.000 |\n"
+    built = committed.replace("2.000", "2.010")
+    assert datasheet_differences(committed, built, tolerant=True) == []
+    assert datasheet_differences(committed, built, tolerant=False)          # differential cells: exact
+    for old, new in (("1.000", "1.010"), ("3.000", "3.010")):               # outside an R+C section
+        assert datasheet_differences(committed, committed.replace(old, new), tolerant=True)
 
 
 def test_committed_model_report_holds_the_build_figures():

@@ -24,9 +24,10 @@ checkout itself is put on `PYTHONPATH`, nothing is installed from it.
 
 `JOBS` (default: the machine's core count, `nproc`) sets how many ngspice, Magic or KLayout processes run
 at once; each ngspice run uses one thread. Both commands print each stage's wall time at the end.
-Measured on this machine kind at commit 16f2f88 (three cells: spine, amplifier, comparator) with eight
-cores and JOBS=6: `make run` 12.0 min wall, 51.7 CPU-minutes (the benches 11.2 min of the wall time); the
-test suite took 12.9 min with four cores at 1ff325a. CI holds the whole of `make test` to 60 minutes on two cores.
+Measured on this machine kind at commit 450ab6e (the twelve cells) with six cores and JOBS=5:
+`make run` 16.3 min wall (sign-off 2.0 min, benches 13.4 min, of which the logic cells' timing suite took
+about 20 CPU-minutes: four R+C timing runs of 3-5 minutes each). The tests run in two shards at once
+(`make pytest`): the fault tests, and the rest. CI holds the whole of `make test` to 60 minutes on two cores.
 
 ## Other targets
 

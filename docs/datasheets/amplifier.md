@@ -15,47 +15,47 @@ Verdict: every binding row met. Stretch rows are printed and gate nothing.
 
 | bench | view | corner | models | library | temp | seed | runs | commit | figures |
 |---|---|---|---|---|---|---|---|---|---|
-| ac | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| ac | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
-| layout | layout | layout | - | - | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | area_mm2 |
-| mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| noise | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| pex_pairs | layout | layout | - | - | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | C_BIAS__INN_F, C_BIAS__INP_F, C_BIAS__XN_F, C_BIAS__XP_F, C_INN__OUTN_F, C_INN__OUTP_F, C_INN__TAIL_F, C_INN__VCAS_F, C_INN__VSS_F, C_INN__XN_F, C_INN__XP_F, C_INP__OUTN_F, C_INP__OUTP_F, C_INP__TAIL_F, C_INP__VCAS_F, C_INP__VSS_F, C_INP__XN_F, C_INP__XP_F, C_OUTN__TAIL_F, C_OUTN__VCAS_F, C_OUTN__VDD_F, C_OUTN__VSS_F, C_OUTN__XP_F, C_OUTP__TAIL_F, C_OUTP__VCAS_F, C_OUTP__VDD_F, C_OUTP__VSS_F, C_OUTP__XN_F, C_TAIL__XN_F, C_TAIL__XP_F, C_VCAS__XN_F, C_VCAS__XP_F, C_VSS__XN_F, C_VSS__XP_F |
-| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| ac | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| ac | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_dB_other_clk, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz, f_3dB_Hz_other_clk |
+| layout | layout | layout | - | - | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | area_mm2 |
+| mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| noise | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| pex_pairs | layout | layout | - | - | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | C_BIAS__INN_F, C_BIAS__INP_F, C_BIAS__XN_F, C_BIAS__XP_F, C_INN__OUTN_F, C_INN__OUTP_F, C_INN__TAIL_F, C_INN__VCAS_F, C_INN__VSS_F, C_INN__XN_F, C_INN__XP_F, C_INP__OUTN_F, C_INP__OUTP_F, C_INP__TAIL_F, C_INP__VCAS_F, C_INP__VSS_F, C_INP__XN_F, C_INP__XP_F, C_OUTN__TAIL_F, C_OUTN__VCAS_F, C_OUTN__VDD_F, C_OUTN__VSS_F, C_OUTN__XP_F, C_OUTP__TAIL_F, C_OUTP__VCAS_F, C_OUTP__VDD_F, C_OUTP__VSS_F, C_OUTP__XN_F, C_TAIL__XN_F, C_TAIL__XP_F, C_VCAS__XN_F, C_VCAS__XP_F, C_VSS__XN_F, C_VSS__XP_F |
+| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
 
 ## What was not run
 
@@ -67,15 +67,15 @@ Records of this cell that no claimed row reads: layout/layout, mc/schematic, op/
 
 | row | kind | limit | view | worst | bench | corner | models | library | temp | seed | runs | commit | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A_v | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | schematic | 22.5379 dB | ac | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| A_v | binding | ≥ 20 dB | extracted_rc | 22.4765 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| A_v | binding | ≥ 20 dB | extracted_c | 22.495 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
-| f_3dB | binding | ≥ 20 MHz (relative to the 100 kHz gain, same load, every corner) | schematic | 89.3023 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| f_3dB | binding | ≥ 20 MHz | extracted_rc | 78.4513 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| f_3dB | binding | ≥ 20 MHz | extracted_c | 83.5477 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
-| v_n | binding | ≤ 15 nV/√Hz at 10 MHz (every corner) | schematic | 4.7113 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_rc | 4.9593 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_c | 4.72058 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
+| A_v | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | schematic | 22.5379 dB | ac | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| A_v | binding | ≥ 20 dB | extracted_rc | 22.4765 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| A_v | binding | ≥ 20 dB | extracted_c | 22.495 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
+| f_3dB | binding | ≥ 20 MHz (relative to the 100 kHz gain, same load, every corner) | schematic | 89.3023 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| f_3dB | binding | ≥ 20 MHz | extracted_rc | 78.4513 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| f_3dB | binding | ≥ 20 MHz | extracted_c | 83.5477 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
+| v_n | binding | ≤ 15 nV/√Hz at 10 MHz (every corner) | schematic | 4.7113 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_rc | 4.9593 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| v_n | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_c | 4.72058 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
 
 ## Per corner
 
@@ -97,24 +97,24 @@ Targets set for margin over the specification; each is the worst figure over the
 
 | target | aim | view | worst | corner | commit | status |
 |---|---|---|---|---|---|---|
-| A_v | ≥ 21 dB | schematic | 22.54 dB | typical | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| A_v | ≥ 21 dB | extracted_rc | 22.48 dB | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| A_v | ≥ 21 dB | extracted_c | 22.5 dB | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| f_3dB | ≥ 30 MHz | schematic | 89.3 MHz | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| f_3dB | ≥ 30 MHz | extracted_rc | 78.45 MHz | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| f_3dB | ≥ 30 MHz | extracted_c | 83.55 MHz | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| v_n at 10 MHz | ≤ 5 nV/√Hz | schematic | 4.711 nV/√Hz | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| v_n at 10 MHz | ≤ 5 nV/√Hz | extracted_rc | 4.959 nV/√Hz | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| v_n at 10 MHz | ≤ 5 nV/√Hz | extracted_c | 4.721 nV/√Hz | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| σ_os upper bound (amplifier alone) | ≤ 2 mV | schematic | 1.212 mV | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
+| A_v | ≥ 21 dB | schematic | 22.54 dB | typical | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| A_v | ≥ 21 dB | extracted_rc | 22.48 dB | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| A_v | ≥ 21 dB | extracted_c | 22.5 dB | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| f_3dB | ≥ 30 MHz | schematic | 89.3 MHz | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| f_3dB | ≥ 30 MHz | extracted_rc | 78.45 MHz | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| f_3dB | ≥ 30 MHz | extracted_c | 83.55 MHz | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| v_n at 10 MHz | ≤ 5 nV/√Hz | schematic | 4.711 nV/√Hz | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| v_n at 10 MHz | ≤ 5 nV/√Hz | extracted_rc | 4.959 nV/√Hz | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| v_n at 10 MHz | ≤ 5 nV/√Hz | extracted_c | 4.721 nV/√Hz | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| σ_os upper bound (amplifier alone) | ≤ 2 mV | schematic | 1.212 mV | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
 | σ_os upper bound (amplifier alone) | ≤ 2 mV | extracted_rc | - | - | - | not measured |
 | σ_os upper bound (amplifier alone) | ≤ 2 mV | extracted_c | - | - | - | not measured |
-| supply current | ≤ 0.6 mA | schematic | 0.5528 mA | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| supply current | ≤ 0.6 mA | extracted_rc | 0.5449 mA | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| supply current | ≤ 0.6 mA | extracted_c | 0.5482 mA | slow extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| input capacitance per side | ≤ 0.6 pF | schematic | 0.5463 pF | fast extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
-| input capacitance per side | ≤ 0.6 pF | extracted_rc | 0.6102 pF | fast extreme | 35e671491703180eb120481f308f604b42205416+dirty | MISSED |
-| input capacitance per side | ≤ 0.6 pF | extracted_c | 0.588 pF | fast extreme | 35e671491703180eb120481f308f604b42205416+dirty | met |
+| supply current | ≤ 0.6 mA | schematic | 0.5528 mA | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| supply current | ≤ 0.6 mA | extracted_rc | 0.5449 mA | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| supply current | ≤ 0.6 mA | extracted_c | 0.5482 mA | slow extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| input capacitance per side | ≤ 0.6 pF | schematic | 0.5463 pF | fast extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
+| input capacitance per side | ≤ 0.6 pF | extracted_rc | 0.6102 pF | fast extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | MISSED |
+| input capacitance per side | ≤ 0.6 pF | extracted_c | 0.588 pF | fast extreme | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | met |
 
 - A_v: 1 dB over the specification's 20 dB
 - f_3dB: 1.5x the specification's 20 MHz
@@ -129,50 +129,50 @@ Capacitance between named nets, each pair beside its mirror image; a symmetric l
 
 | pair | C | mirror pair | C | difference | commit |
 |---|---|---|---|---|---|
-| BIAS–INN | 0.167 fF | BIAS–INP | 0.088 fF | +0.078 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| BIAS–XN | 0.073 fF | BIAS–XP | 0.061 fF | +0.013 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–TAIL | 6.261 fF | INP–TAIL | 6.389 fF | -0.129 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–VCAS | 0.431 fF | INP–VCAS | 0.403 fF | +0.028 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–VSS | 5.150 fF | INP–VSS | 5.242 fF | -0.092 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–XN | 6.240 fF | INP–XP | 6.347 fF | -0.106 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–XP | 1.074 fF | INP–XN | 0.929 fF | +0.145 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INP–OUTN | 0.013 fF | INN–OUTP | 0.000 fF | +0.013 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INP–OUTP | 0.010 fF | INN–OUTN | 0.000 fF | +0.010 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–TAIL | 0.015 fF | OUTP–TAIL | 0.015 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–VCAS | 2.674 fF | OUTP–VCAS | 2.674 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–VDD | 0.423 fF | OUTP–VDD | 0.423 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–VSS | 1.362 fF | OUTP–VSS | 1.362 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–XP | 21.585 fF | OUTP–XN | 21.585 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| TAIL–XN | 75.467 fF | TAIL–XP | 75.722 fF | -0.255 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| VCAS–XN | 3.251 fF | VCAS–XP | 3.250 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| VSS–XN | 1.289 fF | VSS–XP | 1.279 fF | +0.009 fF | 35e671491703180eb120481f308f604b42205416+dirty |
+| BIAS–INN | 0.167 fF | BIAS–INP | 0.088 fF | +0.078 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| BIAS–XN | 0.073 fF | BIAS–XP | 0.061 fF | +0.013 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–TAIL | 6.261 fF | INP–TAIL | 6.389 fF | -0.129 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–VCAS | 0.431 fF | INP–VCAS | 0.403 fF | +0.028 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–VSS | 5.150 fF | INP–VSS | 5.242 fF | -0.092 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–XN | 6.240 fF | INP–XP | 6.347 fF | -0.106 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–XP | 1.074 fF | INP–XN | 0.929 fF | +0.145 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INP–OUTN | 0.013 fF | INN–OUTP | 0.000 fF | +0.013 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INP–OUTP | 0.010 fF | INN–OUTN | 0.000 fF | +0.010 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–TAIL | 0.015 fF | OUTP–TAIL | 0.015 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–VCAS | 2.674 fF | OUTP–VCAS | 2.674 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–VDD | 0.423 fF | OUTP–VDD | 0.423 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–VSS | 1.362 fF | OUTP–VSS | 1.362 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–XP | 21.585 fF | OUTP–XN | 21.585 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| TAIL–XN | 75.467 fF | TAIL–XP | 75.722 fF | -0.255 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| VCAS–XN | 3.251 fF | VCAS–XP | 3.250 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| VSS–XN | 1.289 fF | VSS–XP | 1.279 fF | +0.009 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
 
 ## Further measured figures (no row of the specification reads them)
 
 | bench | view | corner | models | library | seed | runs | commit | figures |
 |---|---|---|---|---|---|---|---|---|
-| layout | layout | layout | - | - | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | area_mm2 0.001507 mm² |
-| mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean 13.67 V/V, max_abs_os_V 0.002305 V, mean_os_V 0.0002378 V, runs 50, sigma_os_V 0.0009234 V, sigma_os_upper95_1s_V 0.00111 V, sigma_os_upper95_V 0.001151 V |
-| mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean 14.85 V/V, max_abs_os_V 0.003367 V, mean_os_V -0.0001142 V, runs 50, sigma_os_V 0.00135 V, sigma_os_upper95_1s_V 0.001622 V, sigma_os_upper95_V 0.001682 V |
-| mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean 13.38 V/V, max_abs_os_V 0.002228 V, mean_os_V 0.0002432 V, runs 50, sigma_os_V 0.0009728 V, sigma_os_upper95_1s_V 0.001169 V, sigma_os_upper95_V 0.001212 V |
-| mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean 12.07 V/V, max_abs_os_V 0.004275 V, mean_os_V -0.0001681 V, runs 50, sigma_os_V 0.001668 V, sigma_os_upper95_1s_V 0.002004 V, sigma_os_upper95_V 0.002078 V |
-| mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean 13.35 V/V, max_abs_os_V 0.002265 V, mean_os_V 0.0002419 V, runs 50, sigma_os_V 0.0009478 V, sigma_os_upper95_1s_V 0.001139 V, sigma_os_upper95_V 0.001181 V |
-| mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean 13.37 V/V, max_abs_os_V 0.003616 V, mean_os_V -0.0001378 V, runs 50, sigma_os_V 0.001456 V, sigma_os_upper95_1s_V 0.00175 V, sigma_os_upper95_V 0.001815 V |
-| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005249 A, V_in_cm_V 0.9 V, V_out_cm_V 1.058 V, V_out_diff_V -1.195e-11 V, V_outn_V 1.058 V, V_outp_V 1.058 V |
-| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005482 A, V_in_cm_V 0.9 V, V_out_cm_V 0.9705 V, V_out_diff_V 4.613e-10 V, V_outn_V 0.9705 V, V_outp_V 0.9705 V |
-| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005432 A, V_in_cm_V 0.9 V, V_out_cm_V 1.017 V, V_out_diff_V -5.469e-13 V, V_outn_V 1.017 V, V_outp_V 1.017 V |
-| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005215 A, V_in_cm_V 0.9 V, V_out_cm_V 1.058 V, V_out_diff_V -0.0001218 V, V_outn_V 1.058 V, V_outp_V 1.058 V |
-| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005449 A, V_in_cm_V 0.9 V, V_out_cm_V 0.9697 V, V_out_diff_V -0.0001618 V, V_outn_V 0.9697 V, V_outp_V 0.9696 V |
-| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005398 A, V_in_cm_V 0.9 V, V_out_cm_V 1.016 V, V_out_diff_V -0.0001445 V, V_outn_V 1.016 V, V_outp_V 1.016 V |
-| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005187 A, V_in_cm_V 0.9 V, V_out_cm_V 1.068 V, V_out_diff_V 6.646e-13 V, V_outn_V 1.068 V, V_outp_V 1.068 V |
-| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005528 A, V_in_cm_V 0.9 V, V_out_cm_V 0.9633 V, V_out_diff_V -2.164e-13 V, V_outn_V 0.9633 V, V_outp_V 0.9633 V |
-| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0005432 A, V_in_cm_V 0.9 V, V_out_cm_V 1.017 V, V_out_diff_V -9.71e-13 V, V_outn_V 1.017 V, V_outp_V 1.017 V |
-| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 22.84 dB, A_v_tran_dB 22.84 dB, A_v_tran_im -0.01738 V/V, A_v_tran_re 13.87 V/V, C_in_tran_F 5.776e-13 F, I_op_A 0.0005249 A, I_tran_A 0.0005249 A, noise_bins 100, v_n_noise_V_per_rtHz 3.727e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.139e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.56e-08 V/√Hz, v_n_tran_V_per_rtHz 4.032e-09 V/√Hz, xcheck_failures 0 |
-| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 22.5 dB, A_v_tran_dB 22.5 dB, A_v_tran_im -0.01957 V/V, A_v_tran_re 13.33 V/V, C_in_tran_F 5.204e-13 F, I_op_A 0.0005482 A, I_tran_A 0.0005482 A, noise_bins 100, v_n_noise_V_per_rtHz 4.721e-09 V/√Hz, v_n_out_noise_V_per_rtHz 6.247e-08 V/√Hz, v_n_out_tran_V_per_rtHz 6.76e-08 V/√Hz, v_n_tran_V_per_rtHz 5.109e-09 V/√Hz, xcheck_failures 0 |
-| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 22.54 dB, A_v_tran_dB 22.54 dB, A_v_tran_im -0.0179 V/V, A_v_tran_re 13.4 V/V, C_in_tran_F 5.53e-13 F, I_op_A 0.0005432 A, I_tran_A 0.0005432 A, noise_bins 100, v_n_noise_V_per_rtHz 4.086e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.441e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.887e-08 V/√Hz, v_n_tran_V_per_rtHz 4.422e-09 V/√Hz, xcheck_failures 0 |
-| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 22.76 dB, A_v_tran_dB 22.76 dB, A_v_tran_im -0.02164 V/V, A_v_tran_re 13.74 V/V, C_in_tran_F 5.422e-13 F, I_op_A 0.0005187 A, I_tran_A 0.0005187 A, noise_bins 100, v_n_noise_V_per_rtHz 3.736e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.106e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.007e-08 V/√Hz, v_n_tran_V_per_rtHz 3.663e-09 V/√Hz, xcheck_failures 0 |
-| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 22.56 dB, A_v_tran_dB 22.56 dB, A_v_tran_im -0.02499 V/V, A_v_tran_re 13.43 V/V, C_in_tran_F 4.908e-13 F, I_op_A 0.0005528 A, I_tran_A 0.0005528 A, noise_bins 100, v_n_noise_V_per_rtHz 4.711e-09 V/√Hz, v_n_out_noise_V_per_rtHz 6.287e-08 V/√Hz, v_n_out_tran_V_per_rtHz 6.165e-08 V/√Hz, v_n_tran_V_per_rtHz 4.62e-09 V/√Hz, xcheck_failures 0 |
-| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 22.54 dB, A_v_tran_dB 22.54 dB, A_v_tran_im -0.02249 V/V, A_v_tran_re 13.4 V/V, C_in_tran_F 5.203e-13 F, I_op_A 0.0005432 A, I_tran_A 0.0005432 A, noise_bins 100, v_n_noise_V_per_rtHz 4.089e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.447e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.342e-08 V/√Hz, v_n_tran_V_per_rtHz 4.01e-09 V/√Hz, xcheck_failures 0 |
+| layout | layout | layout | - | - | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | area_mm2 0.001507 mm² |
+| mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean 13.67 V/V, max_abs_os_V 0.002305 V, mean_os_V 0.0002378 V, runs 50, sigma_os_V 0.0009234 V, sigma_os_upper95_1s_V 0.00111 V, sigma_os_upper95_V 0.001151 V |
+| mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean 14.85 V/V, max_abs_os_V 0.003367 V, mean_os_V -0.0001142 V, runs 50, sigma_os_V 0.00135 V, sigma_os_upper95_1s_V 0.001622 V, sigma_os_upper95_V 0.001682 V |
+| mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean 13.38 V/V, max_abs_os_V 0.002228 V, mean_os_V 0.0002432 V, runs 50, sigma_os_V 0.0009728 V, sigma_os_upper95_1s_V 0.001169 V, sigma_os_upper95_V 0.001212 V |
+| mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean 12.07 V/V, max_abs_os_V 0.004275 V, mean_os_V -0.0001681 V, runs 50, sigma_os_V 0.001668 V, sigma_os_upper95_1s_V 0.002004 V, sigma_os_upper95_V 0.002078 V |
+| mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean 13.35 V/V, max_abs_os_V 0.002265 V, mean_os_V 0.0002419 V, runs 50, sigma_os_V 0.0009478 V, sigma_os_upper95_1s_V 0.001139 V, sigma_os_upper95_V 0.001181 V |
+| mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean 13.37 V/V, max_abs_os_V 0.003616 V, mean_os_V -0.0001378 V, runs 50, sigma_os_V 0.001456 V, sigma_os_upper95_1s_V 0.00175 V, sigma_os_upper95_V 0.001815 V |
+| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005249 A, V_in_cm_V 0.9 V, V_out_cm_V 1.058 V, V_out_diff_V -1.195e-11 V, V_outn_V 1.058 V, V_outp_V 1.058 V |
+| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005482 A, V_in_cm_V 0.9 V, V_out_cm_V 0.9705 V, V_out_diff_V 4.613e-10 V, V_outn_V 0.9705 V, V_outp_V 0.9705 V |
+| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005432 A, V_in_cm_V 0.9 V, V_out_cm_V 1.017 V, V_out_diff_V -5.469e-13 V, V_outn_V 1.017 V, V_outp_V 1.017 V |
+| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005215 A, V_in_cm_V 0.9 V, V_out_cm_V 1.058 V, V_out_diff_V -0.0001218 V, V_outn_V 1.058 V, V_outp_V 1.058 V |
+| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005449 A, V_in_cm_V 0.9 V, V_out_cm_V 0.9697 V, V_out_diff_V -0.0001618 V, V_outn_V 0.9697 V, V_outp_V 0.9696 V |
+| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005398 A, V_in_cm_V 0.9 V, V_out_cm_V 1.016 V, V_out_diff_V -0.0001445 V, V_outn_V 1.016 V, V_outp_V 1.016 V |
+| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005187 A, V_in_cm_V 0.9 V, V_out_cm_V 1.068 V, V_out_diff_V 6.646e-13 V, V_outn_V 1.068 V, V_outp_V 1.068 V |
+| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005528 A, V_in_cm_V 0.9 V, V_out_cm_V 0.9633 V, V_out_diff_V -2.164e-13 V, V_outn_V 0.9633 V, V_outp_V 0.9633 V |
+| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0005432 A, V_in_cm_V 0.9 V, V_out_cm_V 1.017 V, V_out_diff_V -9.71e-13 V, V_outn_V 1.017 V, V_outp_V 1.017 V |
+| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 22.84 dB, A_v_tran_dB 22.84 dB, A_v_tran_im -0.01738 V/V, A_v_tran_re 13.87 V/V, C_in_tran_F 5.776e-13 F, I_op_A 0.0005249 A, I_tran_A 0.0005249 A, noise_bins 100, v_n_noise_V_per_rtHz 3.727e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.139e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.56e-08 V/√Hz, v_n_tran_V_per_rtHz 4.032e-09 V/√Hz, xcheck_failures 0 |
+| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 22.5 dB, A_v_tran_dB 22.5 dB, A_v_tran_im -0.01957 V/V, A_v_tran_re 13.33 V/V, C_in_tran_F 5.204e-13 F, I_op_A 0.0005482 A, I_tran_A 0.0005482 A, noise_bins 100, v_n_noise_V_per_rtHz 4.721e-09 V/√Hz, v_n_out_noise_V_per_rtHz 6.247e-08 V/√Hz, v_n_out_tran_V_per_rtHz 6.76e-08 V/√Hz, v_n_tran_V_per_rtHz 5.109e-09 V/√Hz, xcheck_failures 0 |
+| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 22.54 dB, A_v_tran_dB 22.54 dB, A_v_tran_im -0.0179 V/V, A_v_tran_re 13.4 V/V, C_in_tran_F 5.53e-13 F, I_op_A 0.0005432 A, I_tran_A 0.0005432 A, noise_bins 100, v_n_noise_V_per_rtHz 4.086e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.441e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.887e-08 V/√Hz, v_n_tran_V_per_rtHz 4.422e-09 V/√Hz, xcheck_failures 0 |
+| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 22.76 dB, A_v_tran_dB 22.76 dB, A_v_tran_im -0.02164 V/V, A_v_tran_re 13.74 V/V, C_in_tran_F 5.422e-13 F, I_op_A 0.0005187 A, I_tran_A 0.0005187 A, noise_bins 100, v_n_noise_V_per_rtHz 3.736e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.106e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.007e-08 V/√Hz, v_n_tran_V_per_rtHz 3.663e-09 V/√Hz, xcheck_failures 0 |
+| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 22.56 dB, A_v_tran_dB 22.56 dB, A_v_tran_im -0.02499 V/V, A_v_tran_re 13.43 V/V, C_in_tran_F 4.908e-13 F, I_op_A 0.0005528 A, I_tran_A 0.0005528 A, noise_bins 100, v_n_noise_V_per_rtHz 4.711e-09 V/√Hz, v_n_out_noise_V_per_rtHz 6.287e-08 V/√Hz, v_n_out_tran_V_per_rtHz 6.165e-08 V/√Hz, v_n_tran_V_per_rtHz 4.62e-09 V/√Hz, xcheck_failures 0 |
+| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 22.54 dB, A_v_tran_dB 22.54 dB, A_v_tran_im -0.02249 V/V, A_v_tran_re 13.4 V/V, C_in_tran_F 5.203e-13 F, I_op_A 0.0005432 A, I_tran_A 0.0005432 A, noise_bins 100, v_n_noise_V_per_rtHz 4.089e-09 V/√Hz, v_n_out_noise_V_per_rtHz 5.447e-08 V/√Hz, v_n_out_tran_V_per_rtHz 5.342e-08 V/√Hz, v_n_tran_V_per_rtHz 4.01e-09 V/√Hz, xcheck_failures 0 |
 
 ## Bench conditions
 
@@ -202,15 +202,15 @@ The input common mode is set by the source that drives INP/INN, outside the cell
 
 | view | corner | input common mode | output common mode | output offset | commit |
 |---|---|---|---|---|---|
-| extracted_c | fast extreme | 0.9 V | 1.058 V | -1.195e-08 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_c | slow extreme | 0.9 V | 0.9705 V | 4.613e-07 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_c | typical | 0.9 V | 1.017 V | -5.469e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_rc | fast extreme | 0.9 V | 1.058 V | -0.1218 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_rc | slow extreme | 0.9 V | 0.9697 V | -0.1618 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_rc | typical | 0.9 V | 1.016 V | -0.1445 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| schematic | fast extreme | 0.9 V | 1.068 V | 6.646e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| schematic | slow extreme | 0.9 V | 0.9633 V | -2.164e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| schematic | typical | 0.9 V | 1.017 V | -9.71e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
+| extracted_c | fast extreme | 0.9 V | 1.058 V | -1.195e-08 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_c | slow extreme | 0.9 V | 0.9705 V | 4.613e-07 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_c | typical | 0.9 V | 1.017 V | -5.469e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_rc | fast extreme | 0.9 V | 1.058 V | -0.1218 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_rc | slow extreme | 0.9 V | 0.9697 V | -0.1618 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_rc | typical | 0.9 V | 1.016 V | -0.1445 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| schematic | fast extreme | 0.9 V | 1.068 V | 6.646e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| schematic | slow extreme | 0.9 V | 0.9633 V | -2.164e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| schematic | typical | 0.9 V | 1.017 V | -9.71e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
 
 ## Independent cross-checks
 

@@ -15,44 +15,44 @@ Verdict: every binding row met. Stretch rows are printed and gate nothing.
 
 | bench | view | corner | models | library | temp | seed | runs | commit | figures |
 |---|---|---|---|---|---|---|---|---|---|
-| cmp_decide | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_decide | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
-| cmp_kickback | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
-| cmp_kickback | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
-| cmp_kickback | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
-| cmp_kickback | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
-| cmp_kickback | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
-| cmp_kickback | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
-| cmp_mc | extracted_c | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | extracted_c | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | extracted_c | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | extracted_c | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | extracted_c | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | extracted_c | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| cmp_noise | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
-| cmp_noise | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
-| cmp_noise | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
-| cmp_noise | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, f_noise_Hz, sigma_analytic_V, threshold_V, v_n_density_V_per_rtHz |
-| cmp_noise | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, f_noise_Hz, sigma_analytic_V, threshold_V, v_n_density_V_per_rtHz |
-| cmp_noise | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, f_noise_Hz, sigma_analytic_V, threshold_V, v_n_density_V_per_rtHz |
-| cmp_noise | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
-| cmp_noise | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
-| cmp_noise | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 4242 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
-| layout | layout | layout | - | - | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | area_mm2 |
-| pex_pairs | layout | layout | - | - | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | C_CLK__DN_F, C_CLK__DP_F, C_CLK__GN_F, C_CLK__GP_F, C_CLK__INN_F, C_CLK__INP_F, C_CLK__OUTN_F, C_CLK__OUTP_F, C_CLK__XN_F, C_CLK__XP_F, C_CLK__YN_F, C_CLK__YP_F, C_DN__INN_F, C_DN__INP_F, C_DN__OUTN_F, C_DN__OUTP_F, C_DN__TAIL_F, C_DN__VDD_F, C_DN__VSS_F, C_DN__XN_F, C_DN__XP_F, C_DN__YN_F, C_DN__YP_F, C_DP__INN_F, C_DP__INP_F, C_DP__OUTN_F, C_DP__OUTP_F, C_DP__TAIL_F, C_DP__VDD_F, C_DP__VSS_F, C_DP__XN_F, C_DP__XP_F, C_DP__YN_F, C_DP__YP_F, C_GN__OUTN_F, C_GN__OUTP_F, C_GN__VDD_F, C_GN__XN_F, C_GN__XP_F, C_GN__YN_F, C_GP__OUTN_F, C_GP__OUTP_F, C_GP__VDD_F, C_GP__XN_F, C_GP__XP_F, C_GP__YP_F, C_INN__OUTN_F, C_INN__OUTP_F, C_INN__TAIL_F, C_INN__VSS_F, C_INN__XN_F, C_INN__XP_F, C_INN__YN_F, C_INN__YP_F, C_INP__OUTN_F, C_INP__OUTP_F, C_INP__TAIL_F, C_INP__VSS_F, C_INP__XN_F, C_INP__XP_F, C_INP__YN_F, C_INP__YP_F, C_OUTN__TAIL_F, C_OUTN__VDD_F, C_OUTN__VSS_F, C_OUTN__XN_F, C_OUTN__XP_F, C_OUTN__YN_F, C_OUTN__YP_F, C_OUTP__TAIL_F, C_OUTP__VDD_F, C_OUTP__VSS_F, C_OUTP__XN_F, C_OUTP__XP_F, C_OUTP__YN_F, C_OUTP__YP_F, C_TAIL__XN_F, C_TAIL__XP_F, C_TAIL__YN_F, C_TAIL__YP_F, C_VDD__XN_F, C_VDD__XP_F, C_VDD__YN_F, C_VDD__YP_F, C_VSS__XN_F, C_VSS__XP_F, C_VSS__YN_F, C_VSS__YP_F, C_XN__YN_F, C_XN__YP_F, C_XP__YN_F, C_XP__YP_F |
+| cmp_decide | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_decide | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A, I_cmp_ramp_A, decisions, decisions_judged, decisions_wrong, sigma_n_V, t_decide_down_s, t_decide_s, t_decide_up_s, v_th_bisect_V, v_th_difference_V, v_th_ramp_V |
+| cmp_kickback | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
+| cmp_kickback | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
+| cmp_kickback | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
+| cmp_kickback | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
+| cmp_kickback | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
+| cmp_kickback | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V, kick_cm_V, kick_cm_fall_V, kick_cm_rise_V, kick_diff_V, kick_diff_fall_V, kick_diff_rise_V, residual_cm_V, residual_diff_V, v_in_diff_V |
+| cmp_mc | extracted_c | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | extracted_c | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | extracted_c | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | extracted_c | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | extracted_c | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | extracted_c | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | bisection_resolution_V, bisection_span_V, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| cmp_noise | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
+| cmp_noise | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
+| cmp_noise | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
+| cmp_noise | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, f_noise_Hz, sigma_analytic_V, threshold_V, v_n_density_V_per_rtHz |
+| cmp_noise | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, f_noise_Hz, sigma_analytic_V, threshold_V, v_n_density_V_per_rtHz |
+| cmp_noise | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, f_noise_Hz, sigma_analytic_V, threshold_V, v_n_density_V_per_rtHz |
+| cmp_noise | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
+| cmp_noise | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
+| cmp_noise | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 4242 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | T_int_s, V_int_bias_V, decisions_noisy, f_noise_Hz, level_0_V, level_1_V, level_2_V, level_3_V, level_4_V, mu_probit_V, mu_probit_se_V, noise_step_s, ones_level_0, ones_level_1, ones_level_2, ones_level_3, ones_level_4, sigma_analytic_V, sigma_probit_V, sigma_probit_se_V, threshold_V, trrandom_sigma_V, v_n_density_V_per_rtHz, v_n_rms_V, xcheck_failures |
+| layout | layout | layout | - | - | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | area_mm2 |
+| pex_pairs | layout | layout | - | - | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | C_CLK__DN_F, C_CLK__DP_F, C_CLK__GN_F, C_CLK__GP_F, C_CLK__INN_F, C_CLK__INP_F, C_CLK__OUTN_F, C_CLK__OUTP_F, C_CLK__XN_F, C_CLK__XP_F, C_CLK__YN_F, C_CLK__YP_F, C_DN__INN_F, C_DN__INP_F, C_DN__OUTN_F, C_DN__OUTP_F, C_DN__TAIL_F, C_DN__VDD_F, C_DN__VSS_F, C_DN__XN_F, C_DN__XP_F, C_DN__YN_F, C_DN__YP_F, C_DP__INN_F, C_DP__INP_F, C_DP__OUTN_F, C_DP__OUTP_F, C_DP__TAIL_F, C_DP__VDD_F, C_DP__VSS_F, C_DP__XN_F, C_DP__XP_F, C_DP__YN_F, C_DP__YP_F, C_GN__OUTN_F, C_GN__OUTP_F, C_GN__VDD_F, C_GN__XN_F, C_GN__XP_F, C_GN__YN_F, C_GP__OUTN_F, C_GP__OUTP_F, C_GP__VDD_F, C_GP__XN_F, C_GP__XP_F, C_GP__YP_F, C_INN__OUTN_F, C_INN__OUTP_F, C_INN__TAIL_F, C_INN__VSS_F, C_INN__XN_F, C_INN__XP_F, C_INN__YN_F, C_INN__YP_F, C_INP__OUTN_F, C_INP__OUTP_F, C_INP__TAIL_F, C_INP__VSS_F, C_INP__XN_F, C_INP__XP_F, C_INP__YN_F, C_INP__YP_F, C_OUTN__TAIL_F, C_OUTN__VDD_F, C_OUTN__VSS_F, C_OUTN__XN_F, C_OUTN__XP_F, C_OUTN__YN_F, C_OUTN__YP_F, C_OUTP__TAIL_F, C_OUTP__VDD_F, C_OUTP__VSS_F, C_OUTP__XN_F, C_OUTP__XP_F, C_OUTP__YN_F, C_OUTP__YP_F, C_TAIL__XN_F, C_TAIL__XP_F, C_TAIL__YN_F, C_TAIL__YP_F, C_VDD__XN_F, C_VDD__XP_F, C_VDD__YN_F, C_VDD__YP_F, C_VSS__XN_F, C_VSS__XP_F, C_VSS__YN_F, C_VSS__YP_F, C_XN__YN_F, C_XN__YP_F, C_XP__YN_F, C_XP__YP_F |
 
 ## What was not run
 
@@ -88,12 +88,12 @@ The specification (section 4) runs the offset Monte Carlo rows on this library t
 
 | row | view | figure | limit | bench | corner | models | library | temp | seed | runs | commit | against the limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| σ_os,cmp | schematic | 0.00556494 V (sigma_os_V 0.00446577 V, sigma_os_upper95_1s_V 0.00536661 V) | measured and printed | cmp_mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | stretch row: printed, no limit |
-| σ_os,cmp | schematic | 0.00742335 V (sigma_os_V 0.00595711 V, sigma_os_upper95_1s_V 0.00715879 V) | measured and printed | cmp_mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | stretch row: printed, no limit |
-| σ_os,cmp | schematic | 0.00428217 V (sigma_os_V 0.00343636 V, sigma_os_upper95_1s_V 0.00412955 V) | measured and printed | cmp_mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | stretch row: printed, no limit |
-| σ_os,cmp | extracted_c | 0.00643233 V (sigma_os_V 0.00516183 V, sigma_os_upper95_1s_V 0.00620308 V) | measured and printed | cmp_mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | stretch row: printed, no limit |
-| σ_os,cmp | extracted_c | 0.00791218 V (sigma_os_V 0.00634939 V, sigma_os_upper95_1s_V 0.0076302 V) | measured and printed | cmp_mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | stretch row: printed, no limit |
-| σ_os,cmp | extracted_c | 0.00574821 V (sigma_os_V 0.00461284 V, sigma_os_upper95_1s_V 0.00554335 V) | measured and printed | cmp_mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | stretch row: printed, no limit |
+| σ_os,cmp | schematic | 0.00556494 V (sigma_os_V 0.00446577 V, sigma_os_upper95_1s_V 0.00536661 V) | measured and printed | cmp_mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | stretch row: printed, no limit |
+| σ_os,cmp | schematic | 0.00742335 V (sigma_os_V 0.00595711 V, sigma_os_upper95_1s_V 0.00715879 V) | measured and printed | cmp_mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | stretch row: printed, no limit |
+| σ_os,cmp | schematic | 0.00428217 V (sigma_os_V 0.00343636 V, sigma_os_upper95_1s_V 0.00412955 V) | measured and printed | cmp_mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | stretch row: printed, no limit |
+| σ_os,cmp | extracted_c | 0.00643233 V (sigma_os_V 0.00516183 V, sigma_os_upper95_1s_V 0.00620308 V) | measured and printed | cmp_mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | stretch row: printed, no limit |
+| σ_os,cmp | extracted_c | 0.00791218 V (sigma_os_V 0.00634939 V, sigma_os_upper95_1s_V 0.0076302 V) | measured and printed | cmp_mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | stretch row: printed, no limit |
+| σ_os,cmp | extracted_c | 0.00574821 V (sigma_os_V 0.00461284 V, sigma_os_upper95_1s_V 0.00554335 V) | measured and printed | cmp_mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250303 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | stretch row: printed, no limit |
 
 ## Extracted P/N capacitance pairs (C-only extraction)
 
@@ -101,69 +101,69 @@ Capacitance between named nets, each pair beside its mirror image; a symmetric l
 
 | pair | C | mirror pair | C | difference | commit |
 |---|---|---|---|---|---|
-| CLK–DN | 0.450 fF | CLK–DP | 0.439 fF | +0.011 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–GN | 0.021 fF | CLK–GP | 0.021 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–INN | 0.100 fF | CLK–INP | 0.104 fF | -0.004 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–OUTN | 2.012 fF | CLK–OUTP | 2.019 fF | -0.007 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–XN | 0.453 fF | CLK–XP | 0.450 fF | +0.004 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–YN | 2.200 fF | CLK–YP | 2.216 fF | -0.015 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–INN | 0.596 fF | DP–INP | 0.585 fF | +0.011 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–INP | 0.098 fF | DP–INN | 0.087 fF | +0.012 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–OUTN | 0.035 fF | DP–OUTP | 0.049 fF | -0.014 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–OUTP | 0.045 fF | DP–OUTN | 0.038 fF | +0.007 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–TAIL | 2.261 fF | DP–TAIL | 2.142 fF | +0.119 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–VDD | 0.412 fF | DP–VDD | 0.412 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–VSS | 0.818 fF | DP–VSS | 1.095 fF | -0.277 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–XN | 0.534 fF | DP–XP | 0.491 fF | +0.043 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–XP | 0.868 fF | DP–XN | 0.942 fF | -0.073 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| DN–YN | 0.190 fF | DP–YP | 0.195 fF | -0.005 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| GN–OUTN | 0.232 fF | GP–OUTP | 0.232 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| GN–OUTP | 0.457 fF | GP–OUTN | 0.457 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| GN–VDD | 0.532 fF | GP–VDD | 0.532 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| GN–XN | 0.011 fF | GP–XP | 0.011 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| GN–YN | 0.080 fF | GP–YP | 0.080 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–OUTN | 0.062 fF | INP–OUTP | 0.062 fF | -0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–OUTP | 0.083 fF | INP–OUTN | 0.087 fF | -0.004 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–TAIL | 0.439 fF | INP–TAIL | 0.403 fF | +0.037 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–VSS | 1.164 fF | INP–VSS | 1.226 fF | -0.063 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–XN | 0.074 fF | INP–XP | 0.066 fF | +0.008 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–XP | 0.041 fF | INP–XN | 0.028 fF | +0.013 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–YN | 0.221 fF | INP–YP | 0.222 fF | -0.001 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–VDD | 0.537 fF | OUTP–VDD | 0.586 fF | -0.049 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–VSS | 1.537 fF | OUTP–VSS | 1.512 fF | +0.025 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–XN | 1.906 fF | OUTP–XP | 1.924 fF | -0.019 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–XP | 1.178 fF | OUTP–XN | 1.197 fF | -0.019 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–YN | 0.140 fF | OUTP–YP | 0.136 fF | +0.004 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–YP | 0.577 fF | OUTP–YN | 0.573 fF | +0.004 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| TAIL–XN | 0.019 fF | TAIL–XP | 0.019 fF | -0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| TAIL–YN | 0.028 fF | TAIL–YP | 0.008 fF | +0.020 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| VDD–XN | 2.554 fF | VDD–XP | 2.542 fF | +0.012 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| VDD–YN | 1.078 fF | VDD–YP | 1.078 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| VSS–XN | 1.679 fF | VSS–XP | 1.690 fF | -0.011 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| VSS–YN | 1.626 fF | VSS–YP | 1.634 fF | -0.009 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| XN–YN | 1.754 fF | XP–YP | 1.772 fF | -0.018 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| XN–YP | 0.170 fF | XP–YN | 0.198 fF | -0.028 fF | 35e671491703180eb120481f308f604b42205416+dirty |
+| CLK–DN | 0.450 fF | CLK–DP | 0.439 fF | +0.011 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–GN | 0.021 fF | CLK–GP | 0.021 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–INN | 0.100 fF | CLK–INP | 0.104 fF | -0.004 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–OUTN | 2.012 fF | CLK–OUTP | 2.019 fF | -0.007 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–XN | 0.453 fF | CLK–XP | 0.450 fF | +0.004 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–YN | 2.200 fF | CLK–YP | 2.216 fF | -0.015 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–INN | 0.596 fF | DP–INP | 0.585 fF | +0.011 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–INP | 0.098 fF | DP–INN | 0.087 fF | +0.012 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–OUTN | 0.035 fF | DP–OUTP | 0.049 fF | -0.014 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–OUTP | 0.045 fF | DP–OUTN | 0.038 fF | +0.007 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–TAIL | 2.261 fF | DP–TAIL | 2.142 fF | +0.119 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–VDD | 0.412 fF | DP–VDD | 0.412 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–VSS | 0.818 fF | DP–VSS | 1.095 fF | -0.277 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–XN | 0.534 fF | DP–XP | 0.491 fF | +0.043 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–XP | 0.868 fF | DP–XN | 0.942 fF | -0.073 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| DN–YN | 0.190 fF | DP–YP | 0.195 fF | -0.005 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| GN–OUTN | 0.232 fF | GP–OUTP | 0.232 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| GN–OUTP | 0.457 fF | GP–OUTN | 0.457 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| GN–VDD | 0.532 fF | GP–VDD | 0.532 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| GN–XN | 0.011 fF | GP–XP | 0.011 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| GN–YN | 0.080 fF | GP–YP | 0.080 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–OUTN | 0.062 fF | INP–OUTP | 0.062 fF | -0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–OUTP | 0.083 fF | INP–OUTN | 0.087 fF | -0.004 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–TAIL | 0.439 fF | INP–TAIL | 0.403 fF | +0.037 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–VSS | 1.164 fF | INP–VSS | 1.226 fF | -0.063 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–XN | 0.074 fF | INP–XP | 0.066 fF | +0.008 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–XP | 0.041 fF | INP–XN | 0.028 fF | +0.013 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–YN | 0.221 fF | INP–YP | 0.222 fF | -0.001 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–VDD | 0.537 fF | OUTP–VDD | 0.586 fF | -0.049 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–VSS | 1.537 fF | OUTP–VSS | 1.512 fF | +0.025 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–XN | 1.906 fF | OUTP–XP | 1.924 fF | -0.019 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–XP | 1.178 fF | OUTP–XN | 1.197 fF | -0.019 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–YN | 0.140 fF | OUTP–YP | 0.136 fF | +0.004 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–YP | 0.577 fF | OUTP–YN | 0.573 fF | +0.004 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| TAIL–XN | 0.019 fF | TAIL–XP | 0.019 fF | -0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| TAIL–YN | 0.028 fF | TAIL–YP | 0.008 fF | +0.020 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| VDD–XN | 2.554 fF | VDD–XP | 2.542 fF | +0.012 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| VDD–YN | 1.078 fF | VDD–YP | 1.078 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| VSS–XN | 1.679 fF | VSS–XP | 1.690 fF | -0.011 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| VSS–YN | 1.626 fF | VSS–YP | 1.634 fF | -0.009 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| XN–YN | 1.754 fF | XP–YP | 1.772 fF | -0.018 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| XN–YP | 0.170 fF | XP–YN | 0.198 fF | -0.028 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
 
 ## Further measured figures (no row of the specification reads them)
 
 | bench | view | corner | models | library | seed | runs | commit | figures |
 |---|---|---|---|---|---|---|---|---|
-| cmp_decide | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 4.11e-06 A, I_cmp_ramp_A 3.024e-06 A, decisions 46, decisions_judged 32, decisions_wrong 0, sigma_n_V 0.0003036 V, t_decide_down_s 2.364e-09 s, t_decide_s 2.364e-09 s, t_decide_up_s 2.35e-09 s, v_th_bisect_V 0.001196 V, v_th_difference_V 2.323e-05 V, v_th_ramp_V 0.00122 V |
-| cmp_decide | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 4.42e-06 A, I_cmp_ramp_A 3.285e-06 A, decisions 46, decisions_judged 28, decisions_wrong 0, sigma_n_V 0.0004233 V, t_decide_down_s 3.82e-09 s, t_decide_s 3.82e-09 s, t_decide_up_s 3.788e-09 s, v_th_bisect_V 0.001143 V, v_th_difference_V -0.000167 V, v_th_ramp_V 0.0009756 V |
-| cmp_decide | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 4.225e-06 A, I_cmp_ramp_A 3.122e-06 A, decisions 46, decisions_judged 30, decisions_wrong 0, sigma_n_V 0.0003547 V, t_decide_down_s 2.982e-09 s, t_decide_s 2.982e-09 s, t_decide_up_s 2.944e-09 s, v_th_bisect_V 0.001177 V, v_th_difference_V 4.276e-05 V, v_th_ramp_V 0.00122 V |
-| cmp_decide | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 5.963e-06 A, I_cmp_ramp_A 4.452e-06 A, decisions 46, decisions_judged 33, decisions_wrong 0, sigma_n_V 0.00026 V, t_decide_down_s 3.604e-09 s, t_decide_s 3.604e-09 s, t_decide_up_s 3.594e-09 s, v_th_bisect_V 0.0003174 V, v_th_difference_V -7.348e-05 V, v_th_ramp_V 0.0002439 V |
-| cmp_decide | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 6.307e-06 A, I_cmp_ramp_A 4.742e-06 A, decisions 46, decisions_judged 31, decisions_wrong 0, sigma_n_V 0.0003572 V, t_decide_down_s 5.777e-09 s, t_decide_s 5.777e-09 s, t_decide_up_s 5.75e-09 s, v_th_bisect_V 0.0003418 V, v_th_difference_V -9.789e-05 V, v_th_ramp_V 0.0002439 V |
-| cmp_decide | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 6.085e-06 A, I_cmp_ramp_A 4.561e-06 A, decisions 46, decisions_judged 32, decisions_wrong 0, sigma_n_V 0.0003008 V, t_decide_down_s 4.516e-09 s, t_decide_s 4.516e-09 s, t_decide_up_s 4.49e-09 s, v_th_bisect_V 0.0003369 V, v_th_difference_V -9.301e-05 V, v_th_ramp_V 0.0002439 V |
-| cmp_decide | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 1.865e-06 A, I_cmp_ramp_A 1.376e-06 A, decisions 46, decisions_judged 28, decisions_wrong 0, sigma_n_V 0.0004001 V, t_decide_down_s 1.006e-09 s, t_decide_s 1.006e-09 s, t_decide_up_s 1.006e-09 s, v_th_bisect_V 4.858e-19 V, v_th_difference_V -4.858e-19 V, v_th_ramp_V 0 V |
-| cmp_decide | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 1.974e-06 A, I_cmp_ramp_A 1.468e-06 A, decisions 46, decisions_judged 22, decisions_wrong 0, sigma_n_V 0.0005821 V, t_decide_down_s 1.503e-09 s, t_decide_s 1.503e-09 s, t_decide_up_s 1.503e-09 s, v_th_bisect_V 4.858e-19 V, v_th_difference_V -4.858e-19 V, v_th_ramp_V 0 V |
-| cmp_decide | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_cmp_A 1.889e-06 A, I_cmp_ramp_A 1.387e-06 A, decisions 46, decisions_judged 26, decisions_wrong 0, sigma_n_V 0.0004795 V, t_decide_down_s 1.145e-09 s, t_decide_s 1.145e-09 s, t_decide_up_s 1.145e-09 s, v_th_bisect_V 4.858e-19 V, v_th_difference_V -4.858e-19 V, v_th_ramp_V 0 V |
-| cmp_kickback | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V 1e-08 V, kick_cm_V 0.01614 V, kick_cm_fall_V 0.01614 V, kick_cm_rise_V 0.01135 V, kick_diff_V 0.001267 V, kick_diff_fall_V 0.0009067 V, kick_diff_rise_V 0.001267 V, residual_cm_V 2.984e-05 V, residual_diff_V 5.2e-07 V, v_in_diff_V 0.01386 V |
-| cmp_kickback | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V -4.8e-08 V, kick_cm_V 0.01478 V, kick_cm_fall_V 0.01478 V, kick_cm_rise_V 0.007317 V, kick_diff_V 0.001581 V, kick_diff_fall_V 0.0005386 V, kick_diff_rise_V 0.001581 V, residual_cm_V 5.923e-05 V, residual_diff_V 9.2e-08 V, v_in_diff_V 0.01333 V |
-| cmp_kickback | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V -6e-08 V, kick_cm_V 0.01533 V, kick_cm_fall_V 0.01533 V, kick_cm_rise_V 0.009264 V, kick_diff_V 0.001397 V, kick_diff_fall_V 0.0006822 V, kick_diff_rise_V 0.001397 V, residual_cm_V 3.617e-05 V, residual_diff_V 4e-07 V, v_in_diff_V 0.01339 V |
-| cmp_kickback | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V 0 V, kick_cm_V 0.01497 V, kick_cm_fall_V 0.01497 V, kick_cm_rise_V 0.01263 V, kick_diff_V 0.0007198 V, kick_diff_fall_V 0.0007198 V, kick_diff_rise_V 0.0005964 V, residual_cm_V 3.495e-05 V, residual_diff_V 5e-08 V, v_in_diff_V 0.01373 V |
-| cmp_kickback | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V 0 V, kick_cm_V 0.01358 V, kick_cm_fall_V 0.01358 V, kick_cm_rise_V 0.009793 V, kick_diff_V 0.001691 V, kick_diff_fall_V 0.000585 V, kick_diff_rise_V 0.001691 V, residual_cm_V 5.196e-05 V, residual_diff_V 6.43e-07 V, v_in_diff_V 0.01343 V |
-| cmp_kickback | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | drift_diff_V 0 V, kick_cm_V 0.01412 V, kick_cm_fall_V 0.01412 V, kick_cm_rise_V 0.01126 V, kick_diff_V 0.001475 V, kick_diff_fall_V 0.0006336 V, kick_diff_rise_V 0.001475 V, residual_cm_V 4.044e-05 V, residual_diff_V 4.6e-07 V, v_in_diff_V 0.01339 V |
-| layout | layout | layout | - | - | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | area_mm2 0.0004152 mm² |
+| cmp_decide | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 4.11e-06 A, I_cmp_ramp_A 3.024e-06 A, decisions 46, decisions_judged 32, decisions_wrong 0, sigma_n_V 0.0003036 V, t_decide_down_s 2.364e-09 s, t_decide_s 2.364e-09 s, t_decide_up_s 2.35e-09 s, v_th_bisect_V 0.001196 V, v_th_difference_V 2.323e-05 V, v_th_ramp_V 0.00122 V |
+| cmp_decide | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 4.42e-06 A, I_cmp_ramp_A 3.285e-06 A, decisions 46, decisions_judged 28, decisions_wrong 0, sigma_n_V 0.0004233 V, t_decide_down_s 3.82e-09 s, t_decide_s 3.82e-09 s, t_decide_up_s 3.788e-09 s, v_th_bisect_V 0.001143 V, v_th_difference_V -0.000167 V, v_th_ramp_V 0.0009756 V |
+| cmp_decide | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 4.225e-06 A, I_cmp_ramp_A 3.122e-06 A, decisions 46, decisions_judged 30, decisions_wrong 0, sigma_n_V 0.0003547 V, t_decide_down_s 2.982e-09 s, t_decide_s 2.982e-09 s, t_decide_up_s 2.944e-09 s, v_th_bisect_V 0.001177 V, v_th_difference_V 4.276e-05 V, v_th_ramp_V 0.00122 V |
+| cmp_decide | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 5.963e-06 A, I_cmp_ramp_A 4.452e-06 A, decisions 46, decisions_judged 33, decisions_wrong 0, sigma_n_V 0.00026 V, t_decide_down_s 3.604e-09 s, t_decide_s 3.604e-09 s, t_decide_up_s 3.594e-09 s, v_th_bisect_V 0.0003174 V, v_th_difference_V -7.348e-05 V, v_th_ramp_V 0.0002439 V |
+| cmp_decide | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 6.307e-06 A, I_cmp_ramp_A 4.742e-06 A, decisions 46, decisions_judged 31, decisions_wrong 0, sigma_n_V 0.0003572 V, t_decide_down_s 5.777e-09 s, t_decide_s 5.777e-09 s, t_decide_up_s 5.75e-09 s, v_th_bisect_V 0.0003418 V, v_th_difference_V -9.789e-05 V, v_th_ramp_V 0.0002439 V |
+| cmp_decide | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 6.085e-06 A, I_cmp_ramp_A 4.561e-06 A, decisions 46, decisions_judged 32, decisions_wrong 0, sigma_n_V 0.0003008 V, t_decide_down_s 4.516e-09 s, t_decide_s 4.516e-09 s, t_decide_up_s 4.49e-09 s, v_th_bisect_V 0.0003369 V, v_th_difference_V -9.301e-05 V, v_th_ramp_V 0.0002439 V |
+| cmp_decide | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 1.865e-06 A, I_cmp_ramp_A 1.376e-06 A, decisions 46, decisions_judged 28, decisions_wrong 0, sigma_n_V 0.0004001 V, t_decide_down_s 1.006e-09 s, t_decide_s 1.006e-09 s, t_decide_up_s 1.006e-09 s, v_th_bisect_V 4.858e-19 V, v_th_difference_V -4.858e-19 V, v_th_ramp_V 0 V |
+| cmp_decide | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 1.974e-06 A, I_cmp_ramp_A 1.468e-06 A, decisions 46, decisions_judged 22, decisions_wrong 0, sigma_n_V 0.0005821 V, t_decide_down_s 1.503e-09 s, t_decide_s 1.503e-09 s, t_decide_up_s 1.503e-09 s, v_th_bisect_V 4.858e-19 V, v_th_difference_V -4.858e-19 V, v_th_ramp_V 0 V |
+| cmp_decide | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_cmp_A 1.889e-06 A, I_cmp_ramp_A 1.387e-06 A, decisions 46, decisions_judged 26, decisions_wrong 0, sigma_n_V 0.0004795 V, t_decide_down_s 1.145e-09 s, t_decide_s 1.145e-09 s, t_decide_up_s 1.145e-09 s, v_th_bisect_V 4.858e-19 V, v_th_difference_V -4.858e-19 V, v_th_ramp_V 0 V |
+| cmp_kickback | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V 1e-08 V, kick_cm_V 0.01614 V, kick_cm_fall_V 0.01614 V, kick_cm_rise_V 0.01135 V, kick_diff_V 0.001267 V, kick_diff_fall_V 0.0009067 V, kick_diff_rise_V 0.001267 V, residual_cm_V 2.984e-05 V, residual_diff_V 5.2e-07 V, v_in_diff_V 0.01386 V |
+| cmp_kickback | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V -4.8e-08 V, kick_cm_V 0.01478 V, kick_cm_fall_V 0.01478 V, kick_cm_rise_V 0.007317 V, kick_diff_V 0.001581 V, kick_diff_fall_V 0.0005386 V, kick_diff_rise_V 0.001581 V, residual_cm_V 5.923e-05 V, residual_diff_V 9.2e-08 V, v_in_diff_V 0.01333 V |
+| cmp_kickback | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V -6e-08 V, kick_cm_V 0.01533 V, kick_cm_fall_V 0.01533 V, kick_cm_rise_V 0.009264 V, kick_diff_V 0.001397 V, kick_diff_fall_V 0.0006822 V, kick_diff_rise_V 0.001397 V, residual_cm_V 3.617e-05 V, residual_diff_V 4e-07 V, v_in_diff_V 0.01339 V |
+| cmp_kickback | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V 0 V, kick_cm_V 0.01497 V, kick_cm_fall_V 0.01497 V, kick_cm_rise_V 0.01263 V, kick_diff_V 0.0007198 V, kick_diff_fall_V 0.0007198 V, kick_diff_rise_V 0.0005964 V, residual_cm_V 3.495e-05 V, residual_diff_V 5e-08 V, v_in_diff_V 0.01373 V |
+| cmp_kickback | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V 0 V, kick_cm_V 0.01358 V, kick_cm_fall_V 0.01358 V, kick_cm_rise_V 0.009793 V, kick_diff_V 0.001691 V, kick_diff_fall_V 0.000585 V, kick_diff_rise_V 0.001691 V, residual_cm_V 5.196e-05 V, residual_diff_V 6.43e-07 V, v_in_diff_V 0.01343 V |
+| cmp_kickback | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | drift_diff_V 0 V, kick_cm_V 0.01412 V, kick_cm_fall_V 0.01412 V, kick_cm_rise_V 0.01126 V, kick_diff_V 0.001475 V, kick_diff_fall_V 0.0006336 V, kick_diff_rise_V 0.001475 V, residual_cm_V 4.044e-05 V, residual_diff_V 4.6e-07 V, v_in_diff_V 0.01339 V |
+| layout | layout | layout | - | - | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | area_mm2 0.0004152 mm² |
 
 ## Bench conditions
 

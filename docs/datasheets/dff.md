@@ -102,8 +102,8 @@ Every figure of the dff records, per corner of the specification (section 4), wi
 | t_cqn_fall_s | 977.1 ps | 1.143 ns | 847.2 ps | 847.2 ps (fast extreme, R7) | 1.143 ns (slow extreme, R6) |
 | t_cqn_rise_s | 1.087 ns | 1.313 ns | 918.9 ps | 918.9 ps (fast extreme, R7) | 1.313 ns (slow extreme, R6) |
 | t_rq_clk_high_s | 737.2 ps | 929.9 ps | 593.9 ps | 593.9 ps (fast extreme, R7) | 929.9 ps (slow extreme, R6) |
-| t_rq_clk_low_s | 1.071 ns | 1.313 ns | 877.4 ps | 877.4 ps (fast extreme, R7) | 1.313 ns (slow extreme, R6) |
-| t_rq_max_s | 1.071 ns | 1.313 ns | 877.4 ps | 877.4 ps (fast extreme, R7) | 1.313 ns (slow extreme, R6) |
+| t_rq_clk_low_s | 1.069 ns | 1.313 ns | 877.4 ps | 877.4 ps (fast extreme, R7) | 1.313 ns (slow extreme, R6) |
+| t_rq_max_s | 1.069 ns | 1.313 ns | 877.4 ps | 877.4 ps (fast extreme, R7) | 1.313 ns (slow extreme, R6) |
 | t_rqn_clk_high_s | 313 ps | 399 ps | 258 ps | 258 ps (fast extreme, R7) | 399 ps (slow extreme, R6) |
 | t_rqn_clk_low_s | 349.4 ps | 436.7 ps | 292.8 ps | 292.8 ps (fast extreme, R7) | 436.7 ps (slow extreme, R6) |
 | t_rqn_max_s | 349.4 ps | 436.7 ps | 292.8 ps | 292.8 ps (fast extreme, R7) | 436.7 ps (slow extreme, R6) |
@@ -137,10 +137,10 @@ Every figure above names one of these runs (bench, corner, model section and tem
 
 | run | record of | what ran |
 |---|---|---|
-| R1 | dff | bench=layout corner=layout (-, 27 C) view=layout library=- seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R2 | dff | bench=dff corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R3 | dff | bench=dff corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R4 | dff | bench=dff corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R5 | dff | bench=dff corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R6 | dff | bench=dff corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R7 | dff | bench=dff corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
+| R1 | dff | bench=layout corner=layout (-, 27 C) view=layout library=- seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R2 | dff | bench=dff corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R3 | dff | bench=dff corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R4 | dff | bench=dff corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R5 | dff | bench=dff corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R6 | dff | bench=dff corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R7 | dff | bench=dff corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |

@@ -140,11 +140,11 @@ Least non-overlap gap of S1..S7, least sampling-phase width, least step of each 
 | extracted_rc | typical | 140 | 3.758 | 3.342 | 0.985 | 1.870 | 14.267 | 2.461 | 1.691 | 4.546 | 0.630 | 0 | 0 | 543.91 | 147.18 | 0.100 | R6 |
 | extracted_rc | slow extreme | 140 | 3.608 | 3.481 | 1.124 | 1.622 | 14.253 | 2.245 | 1.408 | 4.721 | 0.740 | 0 | 0 | 550.65 | 149.52 | 0.100 | R7 |
 | extracted_rc | fast extreme | 140 | 3.842 | 3.261 | 0.869 | 2.103 | 14.278 | 2.617 | 1.908 | 4.389 | 0.572 | 0 | 0 | 540.04 | 145.84 | 0.100 | R8 |
-| extracted_rc | slow extreme (margin) | 175 | 2.900 | 2.752 | 1.097 | 0.929 | 11.416 | 1.510 | 0.672 | 4.008 | 0.730 | 0 | 0 | 686.38 | 186.55 | 0.100 | R9 |
+| extracted_rc | slow extreme (margin) | 175 | 2.901 | 2.752 | 1.078 | 0.920 | 11.416 | 1.510 | 0.672 | 4.008 | 0.730 | 0 | 0 | 686.35 | 186.55 | 0.100 | R9 |
 
 ## C V f cross-check of the supply current
 
-The current measured in the timing run (averaged over whole frames) against VDD f_frame sum C_net n_rise (orsum.benches.switched_cap): the devices' capacitance from the kit's model cards, the assumed loads, and for the extracted view the C-only extraction's capacitance; rising transitions per frame counted in the schematic run of the same corner. Held within 0.5 .. 2 (short-circuit current and the Miller doubling are left out of the estimate).
+The current measured in the timing run (averaged over whole frames) against VDD f_frame sum C_net n_rise (orsum.benches.switched_cap): the devices' capacitance from the kit's model cards, the assumed loads, and for the extracted view the capacitance of the R+C netlist the run simulated (each net with its resistor-network subnodes); rising transitions per frame counted in the schematic run of the same corner. Held within 0.5 .. 2 (short-circuit current and the Miller doubling are left out of the estimate). The R+C netlist holds about twice the C-only extraction's capacitance on these nets: Magic's extresist also moves each coupling capacitance to the substrate while keeping the coupling capacitor (Magic issue 550), so the extracted_rc figures here are pessimistic.
 
 | view | corner | cell | measured (µA) | estimated (µA) | measured / estimated | 0.5 .. 2 | measured in | estimated in |
 |---|---|---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ The current measured in the timing run (averaged over whole frames) against VDD 
 | extracted_rc | typical | lfsr_p0 | 147.18 | 143.03 | 1.029 | within | R6 | R13 |
 | extracted_rc | typical | lfsr_p1 | 146.45 | 142.48 | 1.028 | within | R6 | R13 |
 | extracted_rc | typical | lfsr_p2 | 145.97 | 141.95 | 1.028 | within | R6 | R13 |
-| extracted_rc | typical | lfsr_p3 | 145.97 | 141.75 | 1.030 | within | R6 | R13 |
+| extracted_rc | typical | lfsr_p3 | 145.96 | 141.75 | 1.030 | within | R6 | R13 |
 | extracted_rc | typical | lfsr_p4 | 147.09 | 142.78 | 1.030 | within | R6 | R13 |
 | extracted_rc | typical | lfsr_p5 | 147.17 | 143.38 | 1.026 | within | R6 | R13 |
 | extracted_rc | typical | lfsr_p6 | 146.47 | 142.54 | 1.028 | within | R6 | R13 |
@@ -219,7 +219,7 @@ None: checks_failed is 0 in every timing record read and every failures list is 
 
 ## What was not run
 
-- The C-only extraction (extracted_c) is not simulated for the timing cells; it enters only the C V f estimate of the extracted view (its capacitance on each net).
+- The C-only extraction (extracted_c) is not simulated for the timing cells.
 - The margin run at 1.25 f_CLK (175 MHz) ran at the slow extreme corner only, not at the others.
 - The loads on the outputs are assumed (the table above), not extracted: they are to be checked against the channel slice's extraction.
 - No Monte Carlo (local mismatch) run of the timing cells; CLK and RESET come from ideal sources (50 ps edges) in the bench, not from a clock distribution.
@@ -232,18 +232,18 @@ Every figure above names one of these runs (bench, corner, model section and tem
 
 | run | record of | what ran |
 |---|---|---|
-| R1 | frame_timing | bench=layout corner=layout (-, 27 C) view=layout library=- seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R2 | frame_timing | bench=timing corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R3 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R4 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R5 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R6 | frame_timing | bench=timing corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R7 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R8 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R9 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R10 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R11 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R12 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R13 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R14 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R15 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
+| R1 | frame_timing | bench=layout corner=layout (-, 27 C) view=layout library=- seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R2 | frame_timing | bench=timing corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R3 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R4 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R5 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R6 | frame_timing | bench=timing corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R7 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R8 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R9 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R10 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R11 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R12 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R13 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R14 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R15 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |

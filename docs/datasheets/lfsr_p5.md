@@ -68,11 +68,11 @@ BIT against the model's bits at each sampling edge (S_n falling), the least setu
 | extracted_rc | typical | 140 | 1.711 | 4.579 | 0.630 | 0 | 147.17 | 0 | R6 |
 | extracted_rc | slow extreme | 140 | 1.452 | 4.773 | 0.740 | 0 | 149.46 | 0 | R7 |
 | extracted_rc | fast extreme | 140 | 1.951 | 4.453 | 0.575 | 0 | 145.78 | 0 | R8 |
-| extracted_rc | slow extreme (margin) | 175 | 0.729 | 4.067 | 0.730 | 0 | 186.55 | 0 | R9 |
+| extracted_rc | slow extreme (margin) | 175 | 0.729 | 4.068 | 0.730 | 0 | 186.55 | 0 | R9 |
 
 ## C V f cross-check of the supply current
 
-The current measured in the timing run (averaged over whole frames) against VDD f_frame sum C_net n_rise (orsum.benches.switched_cap): the devices' capacitance from the kit's model cards, the assumed loads, and for the extracted view the C-only extraction's capacitance; rising transitions per frame counted in the schematic run of the same corner. Held within 0.5 .. 2 (short-circuit current and the Miller doubling are left out of the estimate).
+The current measured in the timing run (averaged over whole frames) against VDD f_frame sum C_net n_rise (orsum.benches.switched_cap): the devices' capacitance from the kit's model cards, the assumed loads, and for the extracted view the capacitance of the R+C netlist the run simulated (each net with its resistor-network subnodes); rising transitions per frame counted in the schematic run of the same corner. Held within 0.5 .. 2 (short-circuit current and the Miller doubling are left out of the estimate). The R+C netlist holds about twice the C-only extraction's capacitance on these nets: Magic's extresist also moves each coupling capacitance to the substrate while keeping the coupling capacitor (Magic issue 550), so the extracted_rc figures here are pessimistic.
 
 | view | corner | cell | measured (µA) | estimated (µA) | measured / estimated | 0.5 .. 2 | measured in | estimated in |
 |---|---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ None: checks_failed is 0 in every timing record read and every failures list is 
 
 ## What was not run
 
-- The C-only extraction (extracted_c) is not simulated for the timing cells; it enters only the C V f estimate of the extracted view (its capacitance on each net).
+- The C-only extraction (extracted_c) is not simulated for the timing cells.
 - The margin run at 1.25 f_CLK (175 MHz) ran at the slow extreme corner only, not at the others.
 - The loads on the outputs are assumed (the table above), not extracted: they are to be checked against the channel slice's extraction.
 - No Monte Carlo (local mismatch) run of the timing cells; CLK and RESET come from ideal sources (50 ps edges) in the bench, not from a clock distribution.
@@ -118,18 +118,18 @@ Every figure above names one of these runs (bench, corner, model section and tem
 
 | run | record of | what ran |
 |---|---|---|
-| R1 | lfsr_p5 | bench=layout corner=layout (-, 27 C) view=layout library=- seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R2 | frame_timing | bench=timing corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R3 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R4 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R5 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R6 | frame_timing | bench=timing corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R7 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R8 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R9 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R10 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R11 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R12 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R13 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R14 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
-| R15 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=35e671491703180eb120481f308f604b42205416+dirty |
+| R1 | lfsr_p5 | bench=layout corner=layout (-, 27 C) view=layout library=- seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R2 | frame_timing | bench=timing corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R3 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R4 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R5 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R6 | frame_timing | bench=timing corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R7 | frame_timing | bench=timing corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R8 | frame_timing | bench=timing corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R9 | frame_timing | bench=timing_margin corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R10 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R11 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R12 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=schematic library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R13 | frame_timing | bench=timing_cv corner=typical (tt, 27 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R14 | frame_timing | bench=timing_cv corner=slow extreme (ss, 125 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| R15 | frame_timing | bench=timing_cv corner=fast extreme (ff, -40 C) view=extracted_rc library=libs.tech/combined/sky130.lib.spice seed=- runs=1 commit=450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |

@@ -15,71 +15,71 @@ Verdict: every binding row met (A_v, f_3dB, v_n, σ_os, I_slice, area only as pa
 
 | bench | view | corner | models | library | temp | seed | runs | commit | figures |
 |---|---|---|---|---|---|---|---|---|---|
-| ac | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| ac | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
-| frames | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| frames | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_frames_A, I_op_A, xcheck_failures |
-| layout | layout | layout | - | - | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | area_mm2 |
-| mc | extracted_c | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_c | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_c | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_c | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_c | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_c | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_rc | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_rc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_rc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_rc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_rc | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | extracted_rc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
-| noise | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| noise | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
-| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
-| pex_pairs | layout | layout | - | - | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | C_BIAS__INN_F, C_BIAS__INP_F, C_BIAS__OUTN_F, C_BIAS__OUTP_F, C_BIAS__SN_F, C_BIAS__SP_F, C_CLK__INN_F, C_CLK__INP_F, C_CLK__OUTN_F, C_CLK__OUTP_F, C_CLK__SN_F, C_CLK__SP_F, C_INN__OUTN_F, C_INN__OUTP_F, C_INN__SN_F, C_INN__SP_F, C_INN__TAIL_F, C_INN__VDD_F, C_INN__VSS_F, C_INP__OUTN_F, C_INP__OUTP_F, C_INP__SN_F, C_INP__SP_F, C_INP__TAIL_F, C_INP__VDD_F, C_INP__VSS_F, C_OUTN__SN_F, C_OUTN__SP_F, C_OUTN__TAIL_F, C_OUTN__VDD_F, C_OUTN__VSS_F, C_OUTP__SN_F, C_OUTP__SP_F, C_OUTP__TAIL_F, C_OUTP__VDD_F, C_OUTP__VSS_F, C_SN__TAIL_F, C_SN__VDD_F, C_SN__VSS_F, C_SP__TAIL_F, C_SP__VDD_F, C_SP__VSS_F |
-| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
-| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| ac | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| ac | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_dB, A_v_im, A_v_peak_dB, A_v_phase_deg, A_v_re, C_in_n_F, C_in_p_F, C_in_side_F, f_3dB_Hz |
+| frames | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| frames | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_frames_A, I_op_A, xcheck_failures |
+| layout | layout | layout | - | - | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | area_mm2 |
+| mc | extracted_c | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_c | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_c | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_c | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_c | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_c | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_rc | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_rc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_rc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_rc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_rc | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | extracted_rc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | fast extreme | ff_mm | libs.tech/combined/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | typical | tt_mm | libs.tech/combined/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| mc | schematic | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_mc_mean, max_abs_os_V, mean_os_V, runs, sigma_os_V, sigma_os_upper95_1s_V, sigma_os_upper95_V |
+| noise | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| noise | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_noise_Hz, v_n_V_per_rtHz, v_n_out_V_per_rtHz |
+| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A, V_in_cm_V, V_out_cm_V, V_out_diff_V, V_outn_V, V_outp_V |
+| pex_pairs | layout | layout | - | - | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | C_BIAS__INN_F, C_BIAS__INP_F, C_BIAS__OUTN_F, C_BIAS__OUTP_F, C_BIAS__SN_F, C_BIAS__SP_F, C_CLK__INN_F, C_CLK__INP_F, C_CLK__OUTN_F, C_CLK__OUTP_F, C_CLK__SN_F, C_CLK__SP_F, C_INN__OUTN_F, C_INN__OUTP_F, C_INN__SN_F, C_INN__SP_F, C_INN__TAIL_F, C_INN__VDD_F, C_INN__VSS_F, C_INP__OUTN_F, C_INP__OUTP_F, C_INP__SN_F, C_INP__SP_F, C_INP__TAIL_F, C_INP__VDD_F, C_INP__VSS_F, C_OUTN__SN_F, C_OUTN__SP_F, C_OUTN__TAIL_F, C_OUTN__VDD_F, C_OUTN__VSS_F, C_OUTP__SN_F, C_OUTP__SP_F, C_OUTP__TAIL_F, C_OUTP__VDD_F, C_OUTP__VSS_F, C_SN__TAIL_F, C_SN__VDD_F, C_SN__VSS_F, C_SP__TAIL_F, C_SP__VDD_F, C_SP__VSS_F |
+| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | -40 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
+| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB, A_v_tran_dB, A_v_tran_im, A_v_tran_re, C_in_tran_F, I_op_A, I_tran_A, noise_bins, v_n_noise_V_per_rtHz, v_n_out_noise_V_per_rtHz, v_n_out_tran_V_per_rtHz, v_n_tran_V_per_rtHz, xcheck_failures |
 
 ## What was not run
 
@@ -91,22 +91,22 @@ Records of this cell that no claimed row reads: op/extracted_c, op/extracted_rc,
 
 | row | kind | limit | view | worst | bench | corner | models | library | temp | seed | runs | commit | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A_v (partial) | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | schematic | 22.0162 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| A_v (partial) | binding | ≥ 20 dB | extracted_rc | 21.9475 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| A_v (partial) | binding | ≥ 20 dB | extracted_c | 21.9642 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
-| f_3dB (partial) | binding | ≥ 20 MHz (relative to the 100 kHz gain, same load, every corner) | schematic | 34.5986 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| f_3dB (partial) | binding | ≥ 20 MHz | extracted_rc | 30.6987 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| f_3dB (partial) | binding | ≥ 20 MHz | extracted_c | 31.9739 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
-| v_n (partial) | binding | ≤ 15 nV/√Hz at 10 MHz (every corner) | schematic | 11.1506 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| v_n (partial) | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_rc | 11.3496 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| v_n (partial) | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_c | 11.204 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
-| σ_os (partial) | binding | ≤ 3 mV (local-mismatch Monte Carlo, fixed seed, at tt (tt_mm) and the two extreme corners) | schematic | 1.38115 mV (sigma_os_V 1.10835 mV, sigma_os_upper95_1s_V 1.33193 mV) | mc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| σ_os (partial) | binding | ≤ 3 mV | extracted_rc | 1.68291 mV (sigma_os_V 1.3505 mV, sigma_os_upper95_1s_V 1.62293 mV) | mc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| σ_os (partial) | binding | ≤ 3 mV | extracted_c | 1.68485 mV (sigma_os_V 1.35206 mV, sigma_os_upper95_1s_V 1.6248 mV) | mc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
-| I_slice (partial) | binding | ≤ 1.5 mA (average over whole frames, every corner) | schematic | 0.257308 mA (I_op_A 0.258336 mA) | frames | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| I_slice (partial) | binding | ≤ 1.5 mA | extracted_rc | 0.255649 mA (I_op_A 0.256852 mA) | frames | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
-| I_slice (partial) | binding | ≤ 1.5 mA | extracted_c | 0.25713 mA (I_op_A 0.258336 mA) | frames | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass (reported beside) |
-| area (partial) | binding | ≤ 0.02 mm² (whole slice as laid out) | layout | 0.000544405 mm² | layout | layout | - | - | 27 °C | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | pass |
+| A_v (partial) | binding | ≥ 20 dB (at 100 kHz, amplifier load of section 2, every corner) | schematic | 22.0162 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| A_v (partial) | binding | ≥ 20 dB | extracted_rc | 21.9475 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| A_v (partial) | binding | ≥ 20 dB | extracted_c | 21.9642 dB | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
+| f_3dB (partial) | binding | ≥ 20 MHz (relative to the 100 kHz gain, same load, every corner) | schematic | 34.5986 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| f_3dB (partial) | binding | ≥ 20 MHz | extracted_rc | 30.6987 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| f_3dB (partial) | binding | ≥ 20 MHz | extracted_c | 31.9739 MHz | ac | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
+| v_n (partial) | binding | ≤ 15 nV/√Hz at 10 MHz (every corner) | schematic | 11.1506 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| v_n (partial) | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_rc | 11.3496 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| v_n (partial) | binding | ≤ 15 nV/√Hz at 10 MHz | extracted_c | 11.204 nV/√Hz | noise | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 125 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
+| σ_os (partial) | binding | ≤ 3 mV (local-mismatch Monte Carlo, fixed seed, at tt (tt_mm) and the two extreme corners) | schematic | 1.38115 mV (sigma_os_V 1.10835 mV, sigma_os_upper95_1s_V 1.33193 mV) | mc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| σ_os (partial) | binding | ≤ 3 mV | extracted_rc | 1.68291 mV (sigma_os_V 1.3505 mV, sigma_os_upper95_1s_V 1.62293 mV) | mc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| σ_os (partial) | binding | ≤ 3 mV | extracted_c | 1.68485 mV (sigma_os_V 1.35206 mV, sigma_os_upper95_1s_V 1.6248 mV) | mc | slow extreme | ss_mm | libs.tech/combined/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
+| I_slice (partial) | binding | ≤ 1.5 mA (average over whole frames, every corner) | schematic | 0.257308 mA (I_op_A 0.258336 mA) | frames | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| I_slice (partial) | binding | ≤ 1.5 mA | extracted_rc | 0.255649 mA (I_op_A 0.256852 mA) | frames | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
+| I_slice (partial) | binding | ≤ 1.5 mA | extracted_c | 0.25713 mA (I_op_A 0.258336 mA) | frames | typical | tt | libs.tech/combined/sky130.lib.spice | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass (reported beside) |
+| area (partial) | binding | ≤ 0.02 mm² (whole slice as laid out) | layout | 0.000544405 mm² | layout | layout | - | - | 27 °C | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | pass |
 
 ## Per corner
 
@@ -135,15 +135,15 @@ The specification (section 4) runs the offset Monte Carlo rows on this library t
 
 | row | view | figure | limit | bench | corner | models | library | temp | seed | runs | commit | against the limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| σ_os | schematic | 2.10194 mV (sigma_os_V 1.68677 mV, sigma_os_upper95_1s_V 2.02703 mV) | ≤ 3 mV | mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | schematic | 2.53835 mV (sigma_os_V 2.03698 mV, sigma_os_upper95_1s_V 2.44789 mV) | ≤ 3 mV | mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | schematic | 1.72387 mV (sigma_os_V 1.38338 mV, sigma_os_upper95_1s_V 1.66244 mV) | ≤ 3 mV | mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | extracted_rc | 1.78856 mV (sigma_os_V 1.43529 mV, sigma_os_upper95_1s_V 1.72482 mV) | ≤ 3 mV | mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | extracted_rc | 2.13995 mV (sigma_os_V 1.71727 mV, sigma_os_upper95_1s_V 2.06368 mV) | ≤ 3 mV | mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | extracted_rc | 1.5041 mV (sigma_os_V 1.20701 mV, sigma_os_upper95_1s_V 1.45049 mV) | ≤ 3 mV | mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | extracted_c | 1.78781 mV (sigma_os_V 1.43469 mV, sigma_os_upper95_1s_V 1.7241 mV) | ≤ 3 mV | mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | extracted_c | 2.1398 mV (sigma_os_V 1.71715 mV, sigma_os_upper95_1s_V 2.06354 mV) | ≤ 3 mV | mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
-| σ_os | extracted_c | 1.50349 mV (sigma_os_V 1.20652 mV, sigma_os_upper95_1s_V 1.44991 mV) | ≤ 3 mV | mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 35e671491703180eb120481f308f604b42205416+dirty | within the limit |
+| σ_os | schematic | 2.10194 mV (sigma_os_V 1.68677 mV, sigma_os_upper95_1s_V 2.02703 mV) | ≤ 3 mV | mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | schematic | 2.53835 mV (sigma_os_V 2.03698 mV, sigma_os_upper95_1s_V 2.44789 mV) | ≤ 3 mV | mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | schematic | 1.72387 mV (sigma_os_V 1.38338 mV, sigma_os_upper95_1s_V 1.66244 mV) | ≤ 3 mV | mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | extracted_rc | 1.78856 mV (sigma_os_V 1.43529 mV, sigma_os_upper95_1s_V 1.72482 mV) | ≤ 3 mV | mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | extracted_rc | 2.13995 mV (sigma_os_V 1.71727 mV, sigma_os_upper95_1s_V 2.06368 mV) | ≤ 3 mV | mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | extracted_rc | 1.5041 mV (sigma_os_V 1.20701 mV, sigma_os_upper95_1s_V 1.45049 mV) | ≤ 3 mV | mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | extracted_c | 1.78781 mV (sigma_os_V 1.43469 mV, sigma_os_upper95_1s_V 1.7241 mV) | ≤ 3 mV | mc | typical | tt_mm | libs.tech/ngspice/sky130.lib.spice | 27 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | extracted_c | 2.1398 mV (sigma_os_V 1.71715 mV, sigma_os_upper95_1s_V 2.06354 mV) | ≤ 3 mV | mc | slow extreme | ss_mm | libs.tech/ngspice/sky130.lib.spice | 125 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
+| σ_os | extracted_c | 1.50349 mV (sigma_os_V 1.20652 mV, sigma_os_upper95_1s_V 1.44991 mV) | ≤ 3 mV | mc | fast extreme | ff_mm | libs.tech/ngspice/sky130.lib.spice | -40 °C | 20250101 | 50 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | within the limit |
 
 ## Extracted P/N capacitance pairs (C-only extraction)
 
@@ -151,46 +151,46 @@ Capacitance between named nets, each pair beside its mirror image; a symmetric l
 
 | pair | C | mirror pair | C | difference | commit |
 |---|---|---|---|---|---|
-| BIAS–INN | 0.095 fF | BIAS–INP | 0.000 fF | +0.095 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| BIAS–OUTN | 0.006 fF | BIAS–OUTP | 0.060 fF | -0.054 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| BIAS–SN | 0.236 fF | BIAS–SP | 0.059 fF | +0.177 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–INN | 0.230 fF | CLK–INP | 0.239 fF | -0.009 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–OUTN | 0.022 fF | CLK–OUTP | 0.013 fF | +0.010 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| CLK–SN | 0.790 fF | CLK–SP | 0.797 fF | -0.007 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–SN | 1.363 fF | INP–SP | 1.364 fF | -0.002 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–TAIL | 0.015 fF | INP–TAIL | 0.015 fF | +0.000 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| INN–VSS | 0.435 fF | INP–VSS | 0.465 fF | -0.030 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–SN | 0.405 fF | OUTP–SP | 0.436 fF | -0.031 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–SP | 2.834 fF | OUTP–SN | 2.706 fF | +0.128 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–TAIL | 10.986 fF | OUTP–TAIL | 11.083 fF | -0.098 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–VDD | 0.273 fF | OUTP–VDD | 0.436 fF | -0.162 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| OUTN–VSS | 5.116 fF | OUTP–VSS | 4.934 fF | +0.182 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| SN–TAIL | 3.699 fF | SP–TAIL | 3.569 fF | +0.130 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| SN–VDD | 0.053 fF | SP–VDD | 0.117 fF | -0.064 fF | 35e671491703180eb120481f308f604b42205416+dirty |
-| SN–VSS | 26.202 fF | SP–VSS | 26.140 fF | +0.062 fF | 35e671491703180eb120481f308f604b42205416+dirty |
+| BIAS–INN | 0.095 fF | BIAS–INP | 0.000 fF | +0.095 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| BIAS–OUTN | 0.006 fF | BIAS–OUTP | 0.060 fF | -0.054 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| BIAS–SN | 0.236 fF | BIAS–SP | 0.059 fF | +0.177 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–INN | 0.230 fF | CLK–INP | 0.239 fF | -0.009 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–OUTN | 0.022 fF | CLK–OUTP | 0.013 fF | +0.010 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| CLK–SN | 0.790 fF | CLK–SP | 0.797 fF | -0.007 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–SN | 1.363 fF | INP–SP | 1.364 fF | -0.002 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–TAIL | 0.015 fF | INP–TAIL | 0.015 fF | +0.000 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| INN–VSS | 0.435 fF | INP–VSS | 0.465 fF | -0.030 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–SN | 0.405 fF | OUTP–SP | 0.436 fF | -0.031 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–SP | 2.834 fF | OUTP–SN | 2.706 fF | +0.128 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–TAIL | 10.986 fF | OUTP–TAIL | 11.083 fF | -0.098 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–VDD | 0.273 fF | OUTP–VDD | 0.436 fF | -0.162 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| OUTN–VSS | 5.116 fF | OUTP–VSS | 4.934 fF | +0.182 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| SN–TAIL | 3.699 fF | SP–TAIL | 3.569 fF | +0.130 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| SN–VDD | 0.053 fF | SP–VDD | 0.117 fF | -0.064 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| SN–VSS | 26.202 fF | SP–VSS | 26.140 fF | +0.062 fF | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
 
 ## Further measured figures (no row of the specification reads them)
 
 | bench | view | corner | models | library | seed | runs | commit | figures |
 |---|---|---|---|---|---|---|---|---|
-| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002542 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8641 V, V_out_diff_V -2.839e-13 V, V_outn_V 0.8641 V, V_outp_V 0.8641 V |
-| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002544 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8118 V, V_out_diff_V 1.084e-09 V, V_outn_V 0.8118 V, V_outp_V 0.8118 V |
-| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002583 A, V_in_cm_V 0.9 V, V_out_cm_V 0.837 V, V_out_diff_V -3.949e-13 V, V_outn_V 0.837 V, V_outp_V 0.837 V |
-| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002528 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8643 V, V_out_diff_V 0.0006024 V, V_outn_V 0.864 V, V_outp_V 0.8646 V |
-| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002529 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8125 V, V_out_diff_V 0.0005574 V, V_outn_V 0.8122 V, V_outp_V 0.8128 V |
-| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002569 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8375 V, V_out_diff_V 0.0005929 V, V_outn_V 0.8372 V, V_outp_V 0.8378 V |
-| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002506 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8791 V, V_out_diff_V -5.196e-13 V, V_outn_V 0.8791 V, V_outp_V 0.8791 V |
-| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002568 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8009 V, V_out_diff_V -1.923e-13 V, V_outn_V 0.8009 V, V_outp_V 0.8009 V |
-| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 35e671491703180eb120481f308f604b42205416+dirty | I_supply_A 0.0002583 A, V_in_cm_V 0.9 V, V_out_cm_V 0.837 V, V_out_diff_V 4.134e-13 V, V_outn_V 0.837 V, V_outp_V 0.837 V |
-| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 24.19 dB, A_v_tran_dB 24.2 dB, A_v_tran_im -0.03971 V/V, A_v_tran_re 16.22 V/V, C_in_tran_F 9.504e-13 F, I_op_A 0.0002542 A, I_tran_A 0.0002542 A, noise_bins 100, v_n_noise_V_per_rtHz 7.438e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.161e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.126e-07 V/√Hz, v_n_tran_V_per_rtHz 7.214e-09 V/√Hz, xcheck_failures 0 |
-| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 21.96 dB, A_v_tran_dB 21.98 dB, A_v_tran_im -0.03272 V/V, A_v_tran_re 12.56 V/V, C_in_tran_F 8.575e-13 F, I_op_A 0.0002544 A, I_tran_A 0.0002544 A, noise_bins 100, v_n_noise_V_per_rtHz 1.12e-08 V/√Hz, v_n_out_noise_V_per_rtHz 1.342e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.301e-07 V/√Hz, v_n_tran_V_per_rtHz 1.086e-08 V/√Hz, xcheck_failures 0 |
-| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 23.26 dB, A_v_tran_dB 23.27 dB, A_v_tran_im -0.03738 V/V, A_v_tran_re 14.58 V/V, C_in_tran_F 9.057e-13 F, I_op_A 0.0002583 A, I_tran_A 0.0002583 A, noise_bins 100, v_n_noise_V_per_rtHz 9.059e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.265e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.227e-07 V/√Hz, v_n_tran_V_per_rtHz 8.784e-09 V/√Hz, xcheck_failures 0 |
-| tran | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 24.17 dB, A_v_tran_dB 24.18 dB, A_v_tran_im -0.04177 V/V, A_v_tran_re 16.18 V/V, C_in_tran_F 9.646e-13 F, I_op_A 0.0002528 A, I_tran_A 0.0002528 A, noise_bins 100, v_n_noise_V_per_rtHz 7.562e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.173e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.138e-07 V/√Hz, v_n_tran_V_per_rtHz 7.332e-09 V/√Hz, xcheck_failures 0 |
-| tran | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 21.95 dB, A_v_tran_dB 21.97 dB, A_v_tran_im -0.03442 V/V, A_v_tran_re 12.54 V/V, C_in_tran_F 8.721e-13 F, I_op_A 0.0002529 A, I_tran_A 0.0002529 A, noise_bins 100, v_n_noise_V_per_rtHz 1.135e-08 V/√Hz, v_n_out_noise_V_per_rtHz 1.352e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.31e-07 V/√Hz, v_n_tran_V_per_rtHz 1.1e-08 V/√Hz, xcheck_failures 0 |
-| tran | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 23.24 dB, A_v_tran_dB 23.25 dB, A_v_tran_im -0.03928 V/V, A_v_tran_re 14.54 V/V, C_in_tran_F 9.201e-13 F, I_op_A 0.0002569 A, I_tran_A 0.0002569 A, noise_bins 100, v_n_noise_V_per_rtHz 9.192e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.276e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.237e-07 V/√Hz, v_n_tran_V_per_rtHz 8.91e-09 V/√Hz, xcheck_failures 0 |
-| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 24.1 dB, A_v_tran_dB 24.1 dB, A_v_tran_im -0.06179 V/V, A_v_tran_re 16.04 V/V, C_in_tran_F 8.641e-13 F, I_op_A 0.0002506 A, I_tran_A 0.0002506 A, noise_bins 100, v_n_noise_V_per_rtHz 7.477e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.16e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.135e-07 V/√Hz, v_n_tran_V_per_rtHz 7.313e-09 V/√Hz, xcheck_failures 0 |
-| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 22.02 dB, A_v_tran_dB 22.02 dB, A_v_tran_im -0.05957 V/V, A_v_tran_re 12.62 V/V, C_in_tran_F 7.839e-13 F, I_op_A 0.0002568 A, I_tran_A 0.0002568 A, noise_bins 100, v_n_noise_V_per_rtHz 1.115e-08 V/√Hz, v_n_out_noise_V_per_rtHz 1.352e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.322e-07 V/√Hz, v_n_tran_V_per_rtHz 1.09e-08 V/√Hz, xcheck_failures 0 |
-| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 35e671491703180eb120481f308f604b42205416+dirty | A_v_ac_dB 23.26 dB, A_v_tran_dB 23.26 dB, A_v_tran_im -0.06213 V/V, A_v_tran_re 14.56 V/V, C_in_tran_F 8.261e-13 F, I_op_A 0.0002583 A, I_tran_A 0.0002583 A, noise_bins 100, v_n_noise_V_per_rtHz 9.06e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.272e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.244e-07 V/√Hz, v_n_tran_V_per_rtHz 8.859e-09 V/√Hz, xcheck_failures 0 |
+| op | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002542 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8641 V, V_out_diff_V -2.839e-13 V, V_outn_V 0.8641 V, V_outp_V 0.8641 V |
+| op | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002544 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8118 V, V_out_diff_V 1.084e-09 V, V_outn_V 0.8118 V, V_outp_V 0.8118 V |
+| op | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002583 A, V_in_cm_V 0.9 V, V_out_cm_V 0.837 V, V_out_diff_V -3.949e-13 V, V_outn_V 0.837 V, V_outp_V 0.837 V |
+| op | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002528 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8643 V, V_out_diff_V 0.0006024 V, V_outn_V 0.864 V, V_outp_V 0.8646 V |
+| op | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002529 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8125 V, V_out_diff_V 0.0005574 V, V_outn_V 0.8122 V, V_outp_V 0.8128 V |
+| op | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002569 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8375 V, V_out_diff_V 0.0005929 V, V_outn_V 0.8372 V, V_outp_V 0.8378 V |
+| op | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002506 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8791 V, V_out_diff_V -5.196e-13 V, V_outn_V 0.8791 V, V_outp_V 0.8791 V |
+| op | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002568 A, V_in_cm_V 0.9 V, V_out_cm_V 0.8009 V, V_out_diff_V -1.923e-13 V, V_outn_V 0.8009 V, V_outp_V 0.8009 V |
+| op | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | - | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | I_supply_A 0.0002583 A, V_in_cm_V 0.9 V, V_out_cm_V 0.837 V, V_out_diff_V 4.134e-13 V, V_outn_V 0.837 V, V_outp_V 0.837 V |
+| tran | extracted_c | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 24.19 dB, A_v_tran_dB 24.2 dB, A_v_tran_im -0.03971 V/V, A_v_tran_re 16.22 V/V, C_in_tran_F 9.504e-13 F, I_op_A 0.0002542 A, I_tran_A 0.0002542 A, noise_bins 100, v_n_noise_V_per_rtHz 7.438e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.161e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.126e-07 V/√Hz, v_n_tran_V_per_rtHz 7.214e-09 V/√Hz, xcheck_failures 0 |
+| tran | extracted_c | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 21.96 dB, A_v_tran_dB 21.98 dB, A_v_tran_im -0.03272 V/V, A_v_tran_re 12.56 V/V, C_in_tran_F 8.575e-13 F, I_op_A 0.0002544 A, I_tran_A 0.0002544 A, noise_bins 100, v_n_noise_V_per_rtHz 1.12e-08 V/√Hz, v_n_out_noise_V_per_rtHz 1.342e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.301e-07 V/√Hz, v_n_tran_V_per_rtHz 1.086e-08 V/√Hz, xcheck_failures 0 |
+| tran | extracted_c | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 23.26 dB, A_v_tran_dB 23.27 dB, A_v_tran_im -0.03738 V/V, A_v_tran_re 14.58 V/V, C_in_tran_F 9.057e-13 F, I_op_A 0.0002583 A, I_tran_A 0.0002583 A, noise_bins 100, v_n_noise_V_per_rtHz 9.059e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.265e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.227e-07 V/√Hz, v_n_tran_V_per_rtHz 8.784e-09 V/√Hz, xcheck_failures 0 |
+| tran | extracted_rc | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 24.17 dB, A_v_tran_dB 24.18 dB, A_v_tran_im -0.04177 V/V, A_v_tran_re 16.18 V/V, C_in_tran_F 9.646e-13 F, I_op_A 0.0002528 A, I_tran_A 0.0002528 A, noise_bins 100, v_n_noise_V_per_rtHz 7.562e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.173e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.138e-07 V/√Hz, v_n_tran_V_per_rtHz 7.332e-09 V/√Hz, xcheck_failures 0 |
+| tran | extracted_rc | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 21.95 dB, A_v_tran_dB 21.97 dB, A_v_tran_im -0.03442 V/V, A_v_tran_re 12.54 V/V, C_in_tran_F 8.721e-13 F, I_op_A 0.0002529 A, I_tran_A 0.0002529 A, noise_bins 100, v_n_noise_V_per_rtHz 1.135e-08 V/√Hz, v_n_out_noise_V_per_rtHz 1.352e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.31e-07 V/√Hz, v_n_tran_V_per_rtHz 1.1e-08 V/√Hz, xcheck_failures 0 |
+| tran | extracted_rc | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 23.24 dB, A_v_tran_dB 23.25 dB, A_v_tran_im -0.03928 V/V, A_v_tran_re 14.54 V/V, C_in_tran_F 9.201e-13 F, I_op_A 0.0002569 A, I_tran_A 0.0002569 A, noise_bins 100, v_n_noise_V_per_rtHz 9.192e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.276e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.237e-07 V/√Hz, v_n_tran_V_per_rtHz 8.91e-09 V/√Hz, xcheck_failures 0 |
+| tran | schematic | fast extreme | ff | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 24.1 dB, A_v_tran_dB 24.1 dB, A_v_tran_im -0.06179 V/V, A_v_tran_re 16.04 V/V, C_in_tran_F 8.641e-13 F, I_op_A 0.0002506 A, I_tran_A 0.0002506 A, noise_bins 100, v_n_noise_V_per_rtHz 7.477e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.16e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.135e-07 V/√Hz, v_n_tran_V_per_rtHz 7.313e-09 V/√Hz, xcheck_failures 0 |
+| tran | schematic | slow extreme | ss | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 22.02 dB, A_v_tran_dB 22.02 dB, A_v_tran_im -0.05957 V/V, A_v_tran_re 12.62 V/V, C_in_tran_F 7.839e-13 F, I_op_A 0.0002568 A, I_tran_A 0.0002568 A, noise_bins 100, v_n_noise_V_per_rtHz 1.115e-08 V/√Hz, v_n_out_noise_V_per_rtHz 1.352e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.322e-07 V/√Hz, v_n_tran_V_per_rtHz 1.09e-08 V/√Hz, xcheck_failures 0 |
+| tran | schematic | typical | tt | libs.tech/combined/sky130.lib.spice | 1234 | 1 | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c | A_v_ac_dB 23.26 dB, A_v_tran_dB 23.26 dB, A_v_tran_im -0.06213 V/V, A_v_tran_re 14.56 V/V, C_in_tran_F 8.261e-13 F, I_op_A 0.0002583 A, I_tran_A 0.0002583 A, noise_bins 100, v_n_noise_V_per_rtHz 9.06e-09 V/√Hz, v_n_out_noise_V_per_rtHz 1.272e-07 V/√Hz, v_n_out_tran_V_per_rtHz 1.244e-07 V/√Hz, v_n_tran_V_per_rtHz 8.859e-09 V/√Hz, xcheck_failures 0 |
 
 ## Bench conditions
 
@@ -219,15 +219,15 @@ The input common mode is set by the source that drives INP/INN, outside the cell
 
 | view | corner | input common mode | output common mode | output offset | commit |
 |---|---|---|---|---|---|
-| extracted_c | fast extreme | 0.9 V | 0.8641 V | -2.839e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_c | slow extreme | 0.9 V | 0.8118 V | 1.084e-06 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_c | typical | 0.9 V | 0.837 V | -3.949e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_rc | fast extreme | 0.9 V | 0.8643 V | 0.6024 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_rc | slow extreme | 0.9 V | 0.8125 V | 0.5574 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| extracted_rc | typical | 0.9 V | 0.8375 V | 0.5929 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| schematic | fast extreme | 0.9 V | 0.8791 V | -5.196e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| schematic | slow extreme | 0.9 V | 0.8009 V | -1.923e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
-| schematic | typical | 0.9 V | 0.837 V | 4.134e-10 mV | 35e671491703180eb120481f308f604b42205416+dirty |
+| extracted_c | fast extreme | 0.9 V | 0.8641 V | -2.839e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_c | slow extreme | 0.9 V | 0.8118 V | 1.084e-06 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_c | typical | 0.9 V | 0.837 V | -3.949e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_rc | fast extreme | 0.9 V | 0.8643 V | 0.6024 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_rc | slow extreme | 0.9 V | 0.8125 V | 0.5574 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| extracted_rc | typical | 0.9 V | 0.8375 V | 0.5929 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| schematic | fast extreme | 0.9 V | 0.8791 V | -5.196e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| schematic | slow extreme | 0.9 V | 0.8009 V | -1.923e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
+| schematic | typical | 0.9 V | 0.837 V | 4.134e-10 mV | 450ab6ed37d51ed2794cbbb3cfb3d04fdb845a6c |
 
 ## Independent cross-checks
 
