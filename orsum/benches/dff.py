@@ -564,19 +564,11 @@ def deck(netlist: Path, corner: SimCorner, view: str, period: float, divider: bo
                     lines.append(f"let b_t{var} = {_n(c)} {'+' if s > 0 else '-'} b_x")
                     vec += [f"$&b_t{var}", level]
                     var += 1
-            name = probe_file(probe.name, k)
             lines += [f"alter @vdsrc[pwl] = {_vec(vec)}",
                       f"tran {_n(TSTEP_S)} {_n(probe_stop(period))} 0 {_n(TMAX_S)}",
                       f"meas tran b_q find v(q) at={_n(probe_check_time(period))}",
-                      f"let b_pass = 1 - abs((b_q gt {_n(vth)}) - {int(probe.expect_high)})",
-                      # the end points leave the bracket as it is when they behave (checked on replay)
-                      "let b_good = b_pass * b_x + (1 - b_pass) * b_good",
-                      "let b_fail = b_pass * b_fail + (1 - b_pass) * b_x",
-                      f"wrdata {name} {save}",
-                      f'echo "RESULT {probe.name}_x_{k} $&b_x"',
-                      f'echo "RESULT {probe.name}_pass_{k} $&b_pass"']
-            expected += [f"{probe.name}_x_{k}", f"{probe.name}_pass_{k}"]
-            files[name] = COLUMNS
+                      f"let b_pass = 1 - abs((b_q gt {_n(vth)}) - {int(probe.expect_high)})"]
+            lines += _bisection_step(probe.name, k, save, expected, files)
             transients += 1
     if divider:
         lines += ["* divide-by-two: D = QN", "alter @vsel[dc] = 1",
@@ -595,18 +587,25 @@ def deck(netlist: Path, corner: SimCorner, view: str, period: float, divider: bo
                 lines += [f"let b_tc = {_n(first + EDGE_S / 2)} + {j} * b_x",
                           "meas tran b_q find v(q) at=$&b_tc",
                           f"let b_miss = b_miss + abs((b_q gt {_n(vth)}) - {int(high)})"]
-            name = probe_file("divider", k)
-            lines += ["let b_pass = 1 - (b_miss gt 0)",
-                      "let b_good = b_pass * b_x + (1 - b_pass) * b_good",
-                      "let b_fail = b_pass * b_fail + (1 - b_pass) * b_x",
-                      f"wrdata {name} {save}",
-                      f'echo "RESULT divider_x_{k} $&b_x"',
-                      f'echo "RESULT divider_pass_{k} $&b_pass"']
-            expected += [f"divider_x_{k}", f"divider_pass_{k}"]
-            files[name] = COLUMNS
+            lines += ["let b_pass = 1 - (b_miss gt 0)"]
+            lines += _bisection_step("divider", k, save, expected, files)
             transients += 1
     lines += [".endc", ".end"]
     return Deck(text="\n".join(lines) + "\n", expected=tuple(expected), data_files=files, transients=transients)
+
+
+def _bisection_step(search: str, k: int, save: str, expected: list[str], files: dict) -> list[str]:
+    """Control lines that close step k of a search once b_pass is set: move the bracket's good or failing
+    end to b_x (the end points leave the bracket as it is when they behave; checked on replay), write the
+    step's waveforms and print its x and verdict; the step's result keys and data file are recorded."""
+    name = probe_file(search, k)
+    expected += [f"{search}_x_{k}", f"{search}_pass_{k}"]
+    files[name] = COLUMNS
+    return ["let b_good = b_pass * b_x + (1 - b_pass) * b_good",
+            "let b_fail = b_pass * b_fail + (1 - b_pass) * b_x",
+            f"wrdata {name} {save}",
+            f'echo "RESULT {search}_x_{k} $&b_x"',
+            f'echo "RESULT {search}_pass_{k} $&b_pass"']
 
 
 # -------------------------------------------------------------------------------------- judgement

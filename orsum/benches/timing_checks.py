@@ -121,7 +121,7 @@ def frame_orderings(sig: Mapping[str, list[Edge]], t0: float, period: float, fra
         if s1 is None:
             v.fail(f"frame {f}: no S1 pulse")
             continue
-        sela_high = _level_at(sig["SELA"], s1 + 1e-12)
+        sela_high = _level_from(sig["SELA"], s1 + 1e-12)
         read, samp = ("B", "A") if sela_high else ("A", "B")
         s7_prev = first_after(sig["S7"], "f", prev_start + (LENGTH - 1) * period)
         sel_edges = [first_after(sig[f"SEL{b}"], "r" if b == samp else "f", s7_prev or start) for b in "AB"]
@@ -183,17 +183,6 @@ def frame_orderings(sig: Mapping[str, list[Edge]], t0: float, period: float, fra
             v.figures[f"order_{key}_min_s"] = least(found, f"{key} ordering step")
 
 
-def _level_at(sig_edges: Sequence[Edge], at: float) -> bool:
-    level = None
-    for x, k in sig_edges:
-        if x > at:
-            break
-        level = k == "r"
-    if level is None:
-        raise TimingCheckError(f"no edge before {at * 1e9:.3f} ns to tell the level")
-    return level
-
-
 def _min_or_none(xs: Sequence[float | None]) -> float | None:
     return None if any(x is None for x in xs) else min(xs)      # type: ignore[type-var]
 
@@ -233,12 +222,16 @@ def check_pattern(phase: int, bit: Sequence[Edge], bitb: Sequence[Edge], samplin
     v.figures[f"hold_min_p{phase}_s"] = least(hold, f"phase {phase} hold margin")
 
 
-def _level_from(sig_edges: Sequence[Edge], at: float, initial: bool) -> bool:
+def _level_from(sig_edges: Sequence[Edge], at: float, initial: bool | None = None) -> bool:
+    """The level at `at`: that of the last edge before it, else `initial`; with no edge before it and no
+    initial level given, the level cannot be told."""
     level = initial
     for x, k in sig_edges:
         if x > at:
             break
         level = k == "r"
+    if level is None:
+        raise TimingCheckError(f"no edge before {at * 1e9:.3f} ns to tell the level")
     return level
 
 

@@ -21,6 +21,7 @@ from typing import Sequence
 from orsum.benches import dff as dff_bench
 from orsum.benches import switched_cap
 from orsum.benches.common import BenchError, run_corners, source_commit
+from orsum.benches.suite import VIEW_SUFFIX
 from orsum.benches.timing import F_CLK_HZ, MARGIN_FACTOR, TimingSetup, activity_path, run as run_timing
 from orsum.cells.frame_timing import LENGTH, LOADS_ASSUMED_F, FrameTimingCell
 from orsum.cells.lfsr import LOAD_ASSUMED_F, PHASES, LfsrCell
@@ -32,7 +33,6 @@ from orsum.sim.ngspice import SimError
 from orsum.sim.results import BenchResult, ResultError, Run
 
 VIEWS = ("schematic", "extracted_rc")
-VIEW_SUFFIX = {"schematic": ".spice", "extracted_rc": ".pex_rc.spice", "extracted_c": ".pex_c.spice"}
 MARGIN_CORNER = "ss"                 # model section of the corner the margin run uses (the slow extreme)
 LFSR_CELLS = tuple(f"lfsr_p{k}" for k in PHASES)
 CV_BENCH = "timing_cv"

@@ -37,7 +37,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from orsum.cells.logic import MIN, Drive, inverter, nor, transmission_gate
-from orsum.cells.netlist import Instance, PortedCell, subckt
+from orsum.cells.netlist import Instance, LogicCell, subckt
 
 PORTS = ("VDD", "VSS", "CLK", "D", "R", "Q", "QN")
 PORT_KINDS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "CLK": ("INPUT", "CLOCK"),
@@ -55,22 +55,15 @@ CLOCK = Drive(wn_um=0.84, wp_um=1.68)
 
 
 @dataclass(frozen=True)
-class DffCell(PortedCell):
+class DffCell(LogicCell):
     PORTS = PORTS
     PORT_KINDS = PORT_KINDS
-    INPUT_COMMON_MODE_V = 0.0          # a logic cell: no analogue input common mode
-    HAS_HALVES = False
 
     name: str = "dff"
     forward: Drive = field(default_factory=lambda: MIN)
     keeper: Drive = field(default_factory=lambda: KEEPER)
     output: Drive = field(default_factory=lambda: OUTPUT)
     clock: Drive = field(default_factory=lambda: CLOCK)
-
-    @property
-    def mirror_nets(self) -> dict[str, str]:
-        """A logic cell has no P/N halves: no pairs to compare in its extraction."""
-        return {}
 
     def instances(self) -> list[Instance]:
         return dff_instances("", "CLK", "D", "R", "Q", "QN", self.forward, self.keeper, self.output, self.clock)

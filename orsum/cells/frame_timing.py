@@ -49,7 +49,7 @@ from dataclasses import dataclass
 
 from orsum.cells.dff import dff_instances
 from orsum.cells.logic import Drive, buffer, inverter, nand, nor, xor
-from orsum.cells.netlist import Instance, PortedCell, subckt
+from orsum.cells.netlist import Instance, LogicCell, subckt
 
 LENGTH = 7
 PHASE_PORTS = tuple(f"S{n}" for n in range(1, LENGTH + 1))
@@ -70,18 +70,11 @@ CLOCK_DRIVER = Drive(wn_um=1.0, wp_um=2.0)           # CKF (5 flip-flops), CLKB 
 
 
 @dataclass(frozen=True)
-class FrameTimingCell(PortedCell):
+class FrameTimingCell(LogicCell):
     PORTS = PORTS
     PORT_KINDS = PORT_KINDS
-    INPUT_COMMON_MODE_V = 0.0          # a logic cell: no analogue input common mode
-    HAS_HALVES = False
 
     name: str = "frame_timing"
-
-    @property
-    def mirror_nets(self) -> dict[str, str]:
-        """A logic cell has no P/N halves: no pairs to compare in its extraction."""
-        return {}
 
     def instances(self) -> list[Instance]:
         out: list[Instance] = []

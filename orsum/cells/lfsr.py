@@ -31,7 +31,7 @@ from typing import ClassVar
 
 from orsum.cells.dff import dff_instances
 from orsum.cells.logic import MIN, Drive, buffer, inverter, nor, xor
-from orsum.cells.netlist import Instance, PortedCell, subckt
+from orsum.cells.netlist import Instance, LogicCell, subckt
 from orsum.model.prbs import Lfsr, lfsr_for
 
 LENGTH = 7
@@ -59,11 +59,9 @@ def expected_bits(phase: int, count: int) -> list[int]:
 
 
 @dataclass(frozen=True)
-class LfsrCell(PortedCell):
+class LfsrCell(LogicCell):
     PORTS = PORTS
     PORT_KINDS = PORT_KINDS
-    INPUT_COMMON_MODE_V = 0.0          # a logic cell: no analogue input common mode
-    HAS_HALVES = False
     DESIGN: ClassVar[str] = "lfsr"                    # the seven phases are one design (orsum.cells.registry.design_of)
 
     phase: int = 0
@@ -86,11 +84,6 @@ class LfsrCell(PortedCell):
         lfsr = lfsr_for(LENGTH)
         state = load_state(self.phase, lfsr)
         return tuple((state >> i) & 1 for i in range(lfsr.stages))
-
-    @property
-    def mirror_nets(self) -> dict[str, str]:
-        """A logic cell has no P/N halves: no pairs to compare in its extraction."""
-        return {}
 
     def stage_nets(self) -> list[tuple[str, str]]:
         """(x_i, not x_i) for each stage: the flip-flop output that carries x_i and the one that carries

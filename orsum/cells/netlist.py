@@ -73,6 +73,18 @@ class PortedCell:
         return self.INPUT_COMMON_MODE_V
 
 
+class LogicCell(PortedCell):
+    """A static-CMOS logic cell (the flip-flop, the LFSR, the frame timing): no analogue input, so no input
+    common mode, and no P and N halves, so no extracted capacitance pairs to compare."""
+
+    INPUT_COMMON_MODE_V: ClassVar[float] = 0.0
+    HAS_HALVES: ClassVar[bool] = False
+
+    @property
+    def mirror_nets(self) -> dict[str, str]:
+        return {}
+
+
 def subckt(name: str, ports: tuple[str, ...], instances: list[Instance], header: str = "") -> str:
     names = [inst.name for inst in instances]
     duplicates = sorted({n for n in names if names.count(n) > 1})
