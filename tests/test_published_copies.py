@@ -13,7 +13,11 @@ with KLU follow that order. Two runs of the same cells and benches (the second a
 same text except in five R+C rows, the largest change 2 % (an ordering step of 1.097 against 1.078 ns),
 most below 0.1 %. In a logic cell's
 datasheet, a line of an R+C run (it names extracted_rc, or stands under a heading that does) must hold the
-same words and the same numbers to within EXTRACTED_REL; every other line is compared exactly.
+same words and the same numbers to within EXTRACTED_REL; every other line is compared exactly. In such a
+line the column headed "at" (where a least or greatest value was found) is left out: when two corners
+come within a few picoseconds of each other the least one changes between extractions (a CI run at
+commit 3eba217 found the least comparator step at 14.232 ns, typical, where the publish run had 14.253 ns,
+slow extreme); the value itself is still held to EXTRACTED_REL.
 """
 from __future__ import annotations
 
@@ -64,13 +68,42 @@ def close_enough(a: str, b: str, rel: float = EXTRACTED_REL) -> bool:
                for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)))
 
 
+def place_columns(text: str) -> dict[int, int]:
+    """For each table row under a header with an "at" column, that column's index among the row's cells."""
+    out, place = {}, None
+    for i, line in enumerate(text.splitlines()):
+        if not line.startswith("|"):
+            place = None
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if place is None:
+            place = cells.index("at") if "at" in cells else -1
+        elif place >= 0:
+            out[i] = place
+    return out
+
+
+def without_column(line: str, index: int) -> str:
+    cells = line.strip().strip("|").split("|")
+    return "|".join(c for k, c in enumerate(cells) if k != index)
+
+
 def datasheet_differences(committed: str, built: str, tolerant: bool) -> list[str]:
     a, b = committed.splitlines(), built.splitlines()
     if len(a) != len(b):
         return [f"lengths differ: {len(a)} / {len(b)} lines"]
     loose = extracted_lines(committed) if tolerant else set()
+    places = place_columns(committed) if tolerant else {}
+
+    def agree(i: int, x: str, y: str) -> bool:
+        if i not in loose:
+            return False
+        if i in places:
+            x, y = without_column(x, places[i]), without_column(y, places[i])
+        return close_enough(x, y)
+
     return [f"line {i + 1}:\n  committed: {x[:300]}\n  build:     {y[:300]}" for i, (x, y) in enumerate(zip(a, b))
-            if x != y and not (i in loose and close_enough(x, y))]
+            if x != y and not agree(i, x, y)]
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
@@ -101,6 +134,25 @@ def test_only_lines_of_rc_runs_are_compared_loosely():
     assert datasheet_differences(committed, built, tolerant=False)          # differential cells: exact
     for old, new in (("1.000", "1.010"), ("3.000", "3.010")):               # outside an R+C section
         assert datasheet_differences(committed, committed.replace(old, new), tolerant=True)
+
+
+AT_TABLE = ("| view | figure | value | at |\n|---|---|---|---|\n"
+            "| schematic | least step | 14.383 ns | typical, R2 |\n"
+            "| extracted_rc | least step | 14.253 ns | slow extreme, R7 |\n")
+
+
+@pytest.mark.parametrize("old,new,ok", [
+    ("14.253 ns | slow extreme, R7", "14.232 ns | typical, R6", True),     # a near-tie moved: same figure
+    ("14.253 ns | slow extreme, R7", "13.500 ns | typical, R6", False),    # 5.3 %: the figure itself moved
+    ("14.253 ns | slow extreme, R7", "15.050 ns | slow extreme, R7", False),   # 5.3 % the other way
+    ("14.383 ns | typical, R2", "14.383 ns | fast extreme, R4", False),    # a schematic line: exact
+    ("least step | 14.253", "least gap | 14.253", False),                   # another figure's name
+])
+def test_the_place_of_an_rc_extreme_may_move_between_near_ties(old, new, ok):
+    built = AT_TABLE.replace(old, new)
+    assert built != AT_TABLE
+    assert (datasheet_differences(AT_TABLE, built, tolerant=True) == []) is ok
+    assert datasheet_differences(AT_TABLE, built, tolerant=False)            # differential cells: exact
 
 
 def test_committed_model_report_holds_the_build_figures():
